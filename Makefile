@@ -1,0 +1,60 @@
+# Aegna build, simulation and sign-off.
+#   make netlist                 xschem netlists of the leaf blocks into build/netlist
+#   make seq                     the sequencer: RTL bench, Yosys to sky130_fd_sc_hd, SPICE
+#   make sim BENCH=ac CORNER=tt  one bench at one corner (signoff sim)
+#   make main                    the whole channel at typical (tran bench, tt)
+#   make signoff                 signoff run on every configuration in signoff/
+#   make test                    the project's own tests (measurements, scripts, RTL bench)
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+BENCH ?= ac
+CORNER ?= tt
+
+LEAVES := aegna_ota aegna_cmfb aegna_core aegna_bias aegna_input
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
+	--rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist
+
+.PHONY: all netlist seq sim main signoff test clean
+all: netlist seq
+
+netlist: $(NETLISTS)
+
+# xschem needs ~/.xschem to exist (CI runs with an empty HOME)
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) $<
+	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+	@! grep -q '@' $@ || { echo "$@ has unevaluated attributes"; exit 1; }
+
+# a parent schematic's netlist also depends on its children's schematics
+build/netlist/aegna_core.spice: xschem/aegna_ota.sch xschem/aegna_cmfb.sch
+
+seq: build/netlist/aegna_seq.spice
+
+build/seq/aegna_seq_syn.v: rtl/aegna_seq.sv scripts/seq_synth.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -c scripts/seq_synth.tcl
+
+build/netlist/aegna_seq.spice: build/seq/aegna_seq_syn.v scripts/seq2spice.py
+	$(PYTHON) scripts/seq2spice.py build/seq/aegna_seq_syn.v $@
+
+sim: netlist seq
+	signoff sim signoff/aegna.toml $(BENCH) --corner $(CORNER)
+
+main: netlist seq
+	signoff sim signoff/aegna.toml tran --corner tt
+
+signoff: netlist seq
+	@rc=0; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
+	done; exit $$rc
+
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+clean:
+	rm -rf build

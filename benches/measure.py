@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+"""Aegna bench measurements: turn the data an ngspice deck wrote into figures.
+
+Each bench deck writes plain columns with ngspice's wrdata into its run folder
+(the current directory); `python3 benches/measure.py BENCH` reads them and
+prints one `name = number` line per figure, as benches.md defines them.  A
+figure that cannot be measured is not printed, so its row fails; a missing or
+garbled file is an error (exit 1).
+
+wrdata writes, for every vector, a pair of columns (scale, value); complex
+vectors give (scale, real, imag).  The readers below take that layout.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The data cannot give the figure (missing, garbled, out of range)."""
+
+
+# ---------------------------------------------------------------- readers
+
+def read_columns(path, ncols=None):
+    """Numeric table written by wrdata; every row must have the same width."""
+    try:
+        with open(path) as f:
+            rows = [ln.split() for ln in f if ln.strip()]
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    if not rows:
+        raise MeasureError("%s is empty" % path)
+    width = len(rows[0])
+    if ncols is not None and width != ncols:
+        raise MeasureError("%s: %d columns, expected %d" % (path, width, ncols))
+    try:
+        data = np.array([[float(x) for x in r] for r in rows])
+    except ValueError:
+        raise MeasureError("%s: a value is not a number" % path)
+    if data.ndim != 2 or data.shape[1] != width:
+        raise MeasureError("%s: rows of unequal width" % path)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("%s: a value is not finite" % path)
+    return data
+
+
+def read_complex(path):
+    """One complex vector against frequency: columns f, re, im."""
+    d = read_columns(path, 3)
+    f = d[:, 0]
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("%s: frequency not increasing" % path)
+    return f, d[:, 1] + 1j * d[:, 2]
+
+
+def read_real(path, nvec):
+    """nvec real vectors against one scale: columns (t, v1, t, v2, ...)."""
+    d = read_columns(path, 2 * nvec)
+    t = d[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("%s: scale not increasing" % path)
+    return t, [d[:, 2 * k + 1] for k in range(nvec)]
+
+
+# ------------------------------------------------------- frequency figures
+
+def _interp_logf(f, y, f0):
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError("%g Hz outside the sweep" % f0)
+    return float(np.interp(math.log10(f0), np.log10(f), y))
+
+
+def _crossing_logf(f, y, level, start, direction):
+    """Frequency where y crosses level, searching from index start towards
+    direction (+1 up in frequency, -1 down), interpolated in log f."""
+    i = start
+    while 0 <= i + direction < len(f):
+        j = i + direction
+        if (y[i] - level) * (y[j] - level) <= 0 and y[i] != y[j]:
+            a = (level - y[i]) / (y[j] - y[i])
+            lf = math.log10(f[i]) + a * (math.log10(f[j]) - math.log10(f[i]))
+            return 10 ** lf
+        i = j
+    return None
+
+
+def band_figures(f, h, fmid=100.0):
+    """gain_db at fmid; fh_hz and fl_hz where the gain is 3.01 dB under it,
+    above and below fmid.  A band edge outside the sweep is None."""
+    mag = 20 * np.log10(np.abs(h))
+    g = _interp_logf(f, mag, fmid)
+    k = int(np.searchsorted(f, fmid))
+    fh = _crossing_logf(f, mag, g - 3.01, min(k, len(f) - 1), +1)
+    fl = _crossing_logf(f, mag, g - 3.01, max(k - 1, 0), -1)
+    return g, fh, fl
+
+
+def phase_margin(f, t):
+    """180 deg + phase of the loop gain t where |t| falls through 1 (the first
+    crossing above the lowest frequency).  The phase there is taken in
+    (-360, 0] deg: a negative-feedback loop gain starts near 0 deg and lags, and
+    reading the crossing's phase alone keeps a low-frequency pole-zero pair (or a
+    numerically noisy start) from adding a turn."""
+    mag = 20 * np.log10(np.abs(t))
+    if mag[0] <= 0:
+        raise MeasureError("loop gain below 1 at the lowest frequency")
+    for i in range(len(f) - 1):
+        if mag[i] > 0 >= mag[i + 1]:
+            a = mag[i] / (mag[i] - mag[i + 1])
+            z = t[i] * (1 - a) + t[i + 1] * a
+            p = math.degrees(math.atan2(z.imag, z.real))
+            while p > 0:
+                p -= 360
+            while p <= -360:
+                p += 360
+            fc = 10 ** (math.log10(f[i]) + a * (math.log10(f[i + 1]) - math.log10(f[i])))
+            return 180.0 + p, fc
+    raise MeasureError("loop gain never crosses 1")
+
+
+# ----------------------------------------------------------- time figures
+
+def first_crossing(t, v, level, rising=True, after=0.0):
+    """Time of the first crossing of level after `after`, linear in t."""
+    for i in range(len(t) - 1):
+        if t[i + 1] < after:
+            continue
+        a, b = v[i] - level, v[i + 1] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            return t[i] + (t[i + 1] - t[i]) * a / (a - b)
+    return None
+
+
+def sine_amplitude(t, v, freq, t0, t1):
+    """Least-squares amplitude of a sine of known frequency (with offset and
+    a linear drift) over [t0, t1], on non-uniform time points."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 20:
+        raise MeasureError("too few points in the fit window")
+    tt, vv = t[m], v[m]
+    w = 2 * math.pi * freq
+    basis = np.column_stack([np.sin(w * tt), np.cos(w * tt), np.ones_like(tt), tt - tt[0]])
+    coef, *_ = np.linalg.lstsq(basis, vv, rcond=None)
+    return float(math.hypot(coef[0], coef[1]))
+
+
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1] (trapezoidal, non-uniform steps)."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise MeasureError("no points in [%g, %g]" % (t0, t1))
+    trap = getattr(np, "trapezoid", None) or np.trapz
+    return float(trap(v[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def worst_deviation(t, series, finals, t0, t1):
+    """Largest |x(t) - final| over [t0, t1] of several series."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 1:
+        raise MeasureError("empty window")
+    return max(float(np.max(np.abs(x[m] - xf))) for x, xf in zip(series, finals))
+
+
+# ---------------------------------------------------------------- benches
+
+def read_scalars(path):
+    """name value pairs, one per line (written by the deck with echo)."""
+    out = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    for ln in lines:
+        if not ln.strip():
+            continue
+        p = ln.split()
+        if len(p) != 2:
+            raise MeasureError("%s: unparsed line %r" % (path, ln))
+        try:
+            out[p[0]] = float(p[1])
+        except ValueError:
+            raise MeasureError("%s: unparsed line %r" % (path, ln))
+    return out
+
+
+def bench_ac():
+    f, h = read_complex("ac_h.txt")
+    g, fh, fl = band_figures(f, h)
+    print("gain_db = %.4f" % g)
+    if fh is not None:
+        print("fh_hz = %.6g" % fh)
+    if fl is not None:
+        print("fl_hz = %.6g" % fl)
+
+
+def bench_stab():
+    for name, fn in (("dm_pm_deg", "stab_dm.txt"), ("cm_pm_deg", "stab_cm.txt")):
+        f, t = read_complex(fn)
+        pm, fc = phase_margin(f, t)
+        print("%s = %.3f" % (name, pm))
+        print("%s_fc_hz = %.6g" % (name[:2], fc))
+    worst = None
+    for fn in ("stab_rdm.txt", "stab_rcm.txt", "stab_rdm_lo.txt", "stab_rcm_lo.txt"):
+        f, t = read_complex(fn)
+        pm, fc = phase_margin(f, t)
+        print("rst_%s_pm_deg = %.3f" % (fn[6:-4], pm))
+        worst = pm if worst is None else min(worst, pm)
+    print("rst_pm_deg = %.3f" % worst)
+
+
+def bench_cmrr():
+    f, hd = read_complex("cmrr_dm.txt")
+    f2, hc = read_complex("cmrr_cm.txt")
+    if len(f) != len(f2) or np.any(f != f2):
+        raise MeasureError("the two sweeps differ")
+    adm = 10 ** (_interp_logf(f, 20 * np.log10(np.abs(hd)), 50.0) / 20)
+    acm = 10 ** (_interp_logf(f, 20 * np.log10(np.abs(hc)), 50.0) / 20)
+    print("cmrr_db = %.3f" % (20 * math.log10(adm / acm)))
+
+
+def bench_tran():
+    s = read_scalars("tran_scalars.txt")
+    for k in ("vdd", "iref", "iref_v", "fin_dm", "fin_cm"):
+        if k not in s:
+            raise MeasureError("tran_scalars.txt lacks %s" % k)
+    t, (en, ready, outp, outn, ivdd, vin) = read_real("tran_wave.txt", 6)
+    half = s["vdd"] / 2
+    ten = first_crossing(t, en, half, True, 0.0)
+    trd = first_crossing(t, ready, half, True, 0.0)
+    if ten is not None and trd is not None:
+        print("wake_ms = %.5f" % ((trd - ten) * 1e3))
+        dm, cm = outp - outn, (outp + outn) / 2
+        err = worst_deviation(t, (dm, cm), (s["fin_dm"], s["fin_cm"]), trd, 2e-3)
+        print("wake_err_mv = %.4f" % (err * 1e3))
+    period = 1 / 32768.0
+    p = s["vdd"] * window_mean(t, -ivdd, 2e-3 - 16 * period, 2e-3) + s["iref_v"] * s["iref"]
+    print("power_nw = %.3f" % (p * 1e9))
+    aout = sine_amplitude(t, outp - outn, 100.0, 2e-3, 12e-3)
+    ain = sine_amplitude(t, vin, 100.0, 2e-3, 12e-3)
+    print("gain_db = %.4f" % (20 * math.log10(aout / ain)))
+    m = (t >= 2e-3) & (t <= 12e-3)
+    cm = (outp + outn)[m] / 2
+    print("cm_excursion_mv = %.3f" % ((cm.max() - cm.min()) * 1e3))
+
+
+def bench_startup():
+    s = read_scalars("startup_scalars.txt")
+    for k in ("vdd", "fin_dm", "fin_cm"):
+        if k not in s:
+            raise MeasureError("startup_scalars.txt lacks %s" % k)
+    t, (ready, outp, outn) = read_real("startup_wave.txt", 3)
+    trd = first_crossing(t, ready, s["vdd"] / 2, True, 0.0)
+    if trd is None:
+        return
+    print("ready_ms = %.5f" % (trd * 1e3))
+    err = worst_deviation(t, (outp - outn, (outp + outn) / 2), (s["fin_dm"], s["fin_cm"]), trd, 2e-3)
+    print("err_mv = %.4f" % (err * 1e3))
+
+
+def bench_pdown():
+    t, (ivdd, outp, outn) = read_real("pdown_wave.txt", 3)
+    i1 = window_mean(t, -ivdd, 0.5e-3, 1e-3)
+    i2 = window_mean(t, -ivdd, 1.5e-3, 2e-3)
+    print("i_na = %.4f" % (max(i1, i2) * 1e9))
+    print("i_clk_low_na = %.4f" % (i1 * 1e9))
+    print("i_clk_high_na = %.4f" % (i2 * 1e9))
+    print("out_level_mv = %.4f" % (max(np.max(np.abs(outp[t > 0.5e-3])), np.max(np.abs(outn[t > 0.5e-3]))) * 1e3))
+
+
+def bench_noise():
+    """Shares of the input-referred noise (uVrms, 1 Hz to 1 kHz) by block and the
+    largest devices, from ngspice's per-device totals (print all after .noise)."""
+    tot_in = tot_out = None
+    parts = {}
+    try:
+        lines = open("noise_parts.txt").read().splitlines()
+    except OSError as e:
+        raise MeasureError("cannot read noise_parts.txt: %s" % e)
+    for ln in lines:
+        if "=" not in ln:
+            continue
+        name, val = [x.strip() for x in ln.split("=", 1)]
+        try:
+            v = float(val)
+        except ValueError:
+            raise MeasureError("noise_parts.txt: unparsed line %r" % ln)
+        if name == "inoise_total":
+            tot_in = v
+        elif name == "onoise_total":
+            tot_out = v
+        elif name.startswith(("onoise_total.", "onoise_total_")):
+            dev = name[len("onoise_total."):]
+            if dev.endswith(("1overf", ".id", ".igs", ".igd", ".igb", ".rg", ".rs", ".rd",
+                             ".rbps", ".rbpd", ".rbpb", ".rbsb", ".rbdb", "_thermal")):
+                continue
+            parts[dev] = v
+    if not tot_in or not tot_out or not parts:
+        raise MeasureError("noise_parts.txt lacks the totals or the device lines")
+    g = tot_out / tot_in
+    blocks = {}
+    for dev, v in parts.items():
+        tok = dev.split(".")
+        key = tok[tok.index("xdut") + 1] if "xdut" in tok[:-1] else "bench"
+        blocks[key] = blocks.get(key, 0.0) + (v / g) ** 2
+    for key in sorted(blocks):
+        print("share_%s_uv = %.3f" % (key.replace("-", "_"), math.sqrt(blocks[key]) * 1e6))
+    top = sorted(parts.items(), key=lambda kv: -kv[1])[:8]
+    for dev, v in top:
+        short = dev.replace("m.xdut.", "").split(".msky130")[0].replace(".", "_")
+        print("dev_%s_uv = %.3f" % (short, v / g * 1e6))
+
+
+def read_op_table(path):
+    """Lines 'name id vds vdsat' (absolute values) written by the deck."""
+    rows = {}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    for ln in lines:
+        if not ln.strip() or ln.startswith("#"):
+            continue
+        p = ln.split()
+        if len(p) != 4:
+            raise MeasureError("%s: unparsed line %r" % (path, ln))
+        try:
+            rows[p[0]] = tuple(float(x) for x in p[1:])
+        except ValueError:
+            raise MeasureError("%s: unparsed line %r" % (path, ln))
+    if not rows:
+        raise MeasureError("%s has no device" % path)
+    return rows
+
+
+def worst_headroom(rows, min_current=1e-12):
+    """(device, |Vds| - |Vdsat|) of the device with the least headroom among those
+    that carry current (switches and starved branches are not judged)."""
+    live = [(n, vds - vdsat) for n, (i, vds, vdsat) in rows.items() if i > min_current]
+    if not live:
+        raise MeasureError("no device carries current")
+    return min(live, key=lambda x: x[1])
+
+
+def bench_otaeq(k=1, m_=2, p=3):
+    s = read_scalars("otaeq_scalars.txt")
+    need = ("gma1", "gm11", "gma4", "gmc10", "cga4", "cgc10", "n", "gm1", "gmf", "ctot", "cc")
+    for key in need:
+        if key not in s:
+            raise MeasureError("otaeq_scalars.txt lacks %s" % key)
+    if s["gma1"] <= 0 or s["cc"] <= 0 or s["ctot"] <= s["cc"]:
+        raise MeasureError("non-physical gma1, Cc or CL")
+    cl = s["ctot"] - s["cc"]
+    gm1, gmf, gm2 = s["gm1"], s["gmf"], s["gm11"]
+    print("gm_ratio = %.4f" % (gm1 / s["gma1"]))
+    print("zp_ratio = %.4f" % (gmf / ((1 + cl / s["cc"]) * gm1)))
+    print("n = %.3f" % s["n"])
+    print("cc_pf = %.4f" % (s["cc"] * 1e12))
+    print("cl_pf = %.4f" % (cl * 1e12))
+    print("gbw_hz = %.6g" % (gm1 / (2 * math.pi * s["cc"])))
+    print("fp2_hz = %.6g" % (gm2 / (2 * math.pi * cl)))
+    if gmf > gm1:
+        print("fz_hz = %.6g" % (gm1 * gm2 / (2 * math.pi * (gmf - gm1) * s["cc"])))
+    print("fp3_hz = %.6g" % (s["gma4"] / ((1 + k + m_) * s["cga4"]) / (2 * math.pi)))
+    print("fp4_hz = %.6g" % (s["gmc10"] / ((1 + p + s["n"]) * s["cgc10"]) / (2 * math.pi)))
+    rows = read_op_table("otaeq_op.txt")
+    dev, hr = worst_headroom(rows)
+    print("headroom_mv = %.2f" % (hr * 1e3))
+    print("headroom_worst_%s_mv = %.2f" % (dev.replace(".", "_"), hr * 1e3))
+    for tail in ("ota.xm0", "ota.xm0b"):
+        if tail in rows:
+            print("tail_%s_vds_mv = %.2f" % (tail[4:], rows[tail][1] * 1e3))
+    for name in ("ota.xm0", "ota.xm0b", "ota.xma1", "ota.xmc1", "ota.xmb1", "ota.xmc10",
+                 "ota.xm10", "ota.xmf1", "ota.xm13", "ota.xm11", "cmfb.xmt1"):
+        if name in rows:
+            print("i_%s_na = %.3f" % (name.replace(".", "_"), rows[name][0] * 1e9))
+    print("vgp_minus_voutp_mv = %.4f" % (s.get("vgp_minus_voutp", float("nan")) * 1e3))
+
+
+BENCHES = {"otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab, "cmrr": bench_cmrr, "tran": bench_tran,
+           "startup": bench_startup, "pdown": bench_pdown}
+
+
+def main(argv):
+    # signoff runs a bench's post script from the project root; the data is in the run folder
+    if os.environ.get("SIGNOFF_DIR"):
+        os.chdir(os.environ["SIGNOFF_DIR"])
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.stderr.write("usage: measure.py {%s}\n" % "|".join(sorted(BENCHES)))
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as e:
+        sys.stderr.write("measure %s: %s\n" % (argv[1], e))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

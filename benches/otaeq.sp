@@ -1,0 +1,115 @@
+* otaeq: the technique against its equations, on aegna_core (gm_ratio, zp_ratio)
+* gm_ratio = Gm1/gma1: Gm1 is the short-circuit differential transconductance of stage 1
+*   (o1p and o1n held at AC ground by 1 F through 0 V probes), gma1 the gm of Ma1 at its
+*   operating point; the paper's eq. 16-18 give m + kP + (P+1)/2 = 7.
+* zp_ratio = Gmf/((1 + CL/Cc) Gm1): Gmf is the short-circuit differential transconductance
+*   from the inputs to the outputs with o1 at AC ground (the feedforward path alone); Cc is
+*   the o1-to-output capacitance and CL the rest of the output's capacitance, both from an
+*   AC current driven into outp (eq. 15).
+* Also printed: n (I(M13)/I(Mc9)), fp2 = Gm2/(2 pi CL), fz = Gm1 Gm2/(2 pi (Gmf - Gm1) Cc)
+* (eq. 13-14), fp3 and fp4 of eq. 23-24 with the diodes' total gate capacitance, branch
+* currents, and the headroom |Vds| - |Vdsat| of every device in saturation (R1, R2, R3):
+* the worst with its device, and the tails' Vds.
+* The core's outputs are tied to its inputs through 1 MH (DC unity feedback) and loaded as in
+* the channel: 2 pF of next stage and one feedback-capacitor unit to AC ground.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.option gmin=1e-15 abstol=1e-15
+
+Vdd vdd 0 {vdd}
+Iref iref 0 25n
+Rref iref 0 1G
+Cref iref 0 2p
+Vpd pdd 0 0
+Vpdb pdbd 0 {vdd}
+Rpd pdd pd 1k
+Rpdb pdbd pd_b 1k
+xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vps vdd 0 aegna_bias
+xcore gpc gnc outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd 0 aegna_core
+Lfp outp gpc 1e6
+Lfn outn gnc 1e6
+Cxp gpc xp 1
+Cxn gnc xn 1
+Vxp xp 0 dc 0 ac 0.5
+Vxn xn 0 dc 0 ac 0.5 180
+CLp outp 0 2p
+CLn outn 0 2p
+XCfp outp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+XCfn outn 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1
+* AC shorts through 0 V probes: o1 (stage-1 outputs) and the outputs
+Vo1p xcore.xota.o1p o1ps 0
+Vo1n xcore.xota.o1n o1ns 0
+Co1p o1ps 0 1
+Co1n o1ns 0 1
+Vsop outp osp 0
+Vson outn osn 0
+Cop osp 0 1
+Con osn 0 1
+Iop 0 outp dc 0 ac 0
+
+.control
+set num_threads=1
+op
+* operating point: currents and headroom
+let gma1 = @m.xcore.xota.xma1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm11 = @m.xcore.xota.xm11.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gma4 = @m.xcore.xota.xma4.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmc10 = @m.xcore.xota.xmc10.msky130_fd_pr__pfet_01v8_lvt[gm]
+let cga4 = @m.xcore.xota.xma4.msky130_fd_pr__nfet_01v8_lvt[cgg]
+let cgc10 = @m.xcore.xota.xmc10.msky130_fd_pr__pfet_01v8_lvt[cgg]
+let i13 = abs(@m.xcore.xota.xm13.msky130_fd_pr__pfet_01v8_lvt[id])
+let ic9 = abs(@m.xcore.xota.xmc9.msky130_fd_pr__pfet_01v8_lvt[id])
+let nmeas = i13 / ic9
+echo n = $&nmeas
+echo "# headroom: device |id| |vds| |vdsat|" > otaeq_op.txt
+foreach d xm0 xm0b xma1 xma2 xmc1 xmc2 xmb1 xmb2 xm10 xm9 xm14 xm13 xmp10 xmp9 xmf1 xmf2 xmc10 xmc9 xmtg
+  let hid = abs(@m.xcore.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[id])
+  let hvds = abs(@m.xcore.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let hvdsat = abs(@m.xcore.xota.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo ota.$d $&hid $&hvds $&hvdsat >> otaeq_op.txt
+end
+foreach d xma4 xma3 xmb4 xmb3 xmc4 xmc3 xmd1 xmd2 xmn7 xmn8 xmc5 xmc6 xm11 xm12 xmo
+  let hid = abs(@m.xcore.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[id])
+  let hvds = abs(@m.xcore.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds])
+  let hvdsat = abs(@m.xcore.xota.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  echo ota.$d $&hid $&hvds $&hvdsat >> otaeq_op.txt
+end
+foreach d xmt1 xmt2 xma1 xma2 xmb1 xmb2 xmpr
+  let hid = abs(@m.xcore.xcmfb.{$d}.msky130_fd_pr__pfet_01v8_lvt[id])
+  let hvds = abs(@m.xcore.xcmfb.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds])
+  let hvdsat = abs(@m.xcore.xcmfb.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo cmfb.$d $&hid $&hvds $&hvdsat >> otaeq_op.txt
+end
+foreach d xns xnr xmx3
+  let hid = abs(@m.xcore.xcmfb.{$d}.msky130_fd_pr__nfet_01v8_lvt[id])
+  let hvds = abs(@m.xcore.xcmfb.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds])
+  let hvdsat = abs(@m.xcore.xcmfb.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  echo cmfb.$d $&hid $&hvds $&hvdsat >> otaeq_op.txt
+end
+let vgo = v(gpc) - v(outp)
+echo "vgp_minus_voutp $&vgo" > otaeq_scalars.txt
+echo "gma1 $&gma1" >> otaeq_scalars.txt
+echo "gm11 $&gm11" >> otaeq_scalars.txt
+echo "gma4 $&gma4" >> otaeq_scalars.txt
+echo "gmc10 $&gmc10" >> otaeq_scalars.txt
+echo "cga4 $&cga4" >> otaeq_scalars.txt
+echo "cgc10 $&cgc10" >> otaeq_scalars.txt
+echo "n $&nmeas" >> otaeq_scalars.txt
+* run 1: differential drive, o1 and outputs at AC ground
+ac lin 1 1k 1k
+let gm1 = abs((i(vo1p) - i(vo1n)) / (v(gpc) - v(gnc)))
+let gmf = abs((i(vsop) - i(vson)) / (v(gpc) - v(gnc)))
+echo "gm1 $&gm1" >> otaeq_scalars.txt
+echo "gmf $&gmf" >> otaeq_scalars.txt
+* run 2: inputs quiet, outputs free, 1 A AC into outp; o1 still at AC ground
+alter @vxp[acmag] = 0
+alter @vxn[acmag] = 0
+alter cop = 1e-18
+alter con = 1e-18
+alter @iop[acmag] = 1
+ac lin 1 300k 300k
+let ctot = imag(1 / v(outp)) / (2 * pi * 300e3)
+let ccm = abs(i(vo1p) / v(outp)) / (2 * pi * 300e3)
+echo "ctot $&ctot" >> otaeq_scalars.txt
+echo "cc $&ccm" >> otaeq_scalars.txt
+.endc
+.end

@@ -1,0 +1,73 @@
+* tran: the whole channel, aegna, with its sequencer as kit-cell transistors
+* en rises at 0.1 ms; inputs at rest to 2 ms; a 5 mV (differential amplitude) 100 Hz tone
+* from 2 to 12 ms. Figures (benches/measure.py tran):
+*  wake_ms      en to ready (50 % of vdd)
+*  wake_err_mv  worst deviation of the differential and common-mode outputs, from ready to
+*               2 ms, from their final values: the READY operating point of an identical
+*               aegna_afe in the same deck (on its own supply, held in READY), R7
+*  power_nw     vdd * mean I(vdd) over the 16 clock periods before 2 ms, plus V(iref) * Iref
+*  gain_db      100 Hz amplitude of the differential output over the differential source,
+*               least-squares fitted over 2 to 12 ms
+*  cm_excursion_mv  peak-to-peak output common mode during the tone (R8)
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/netlist/aegna_afe.spice
+.include $ROOT/netlist/aegna.spice
+.option gmin=1e-15 abstol=1e-15
+
+Vdd vdd 0 {vdd}
+Iref iref 0 25n
+Rref iref 0 1G
+Cref iref 0 2p
+* electrodes: 0.3 V DC, 100 kOhm each; the tone starts at 2 ms
+Vcmi ecm 0 0.3
+Vsp sp ecm dc 0 sin(0 2.5m 100 2m 0 0)
+Vsn sn ecm dc 0 sin(0 -2.5m 100 2m 0 0)
+Rsp sp inp 100k
+Rsn sn inn 100k
+* clock, enable and sequencer reset: rail to rail, 10 ns edges, through 1 kOhm
+Vclk clkd 0 pulse(0 {vdd} 0 10n 10n {0.5/32768-10n} {1/32768})
+Ven end 0 pwl(0 0 100u 0 100.01u {vdd})
+Vrst rstd 0 pwl(0 0 20u 0 20.01u {vdd})
+Rclk clkd clk 1k
+Ren end en 1k
+Rrst rstd rst_n 1k
+CLp outp 0 2p
+CLn outn 0 2p
+xdut inp inn iref clk en rst_n outp outn ready vdd 0 aegna
+Cready ready 0 20f
+
+* reference channel for the final values: aegna_afe held in READY on its own supply
+Vdd2 vdd2 0 {vdd}
+Iref2 iref2 0 25n
+Rref2 iref2 0 1G
+Cref2 iref2 0 2p
+Rsp2 ecm inp2 100k
+Rsn2 ecm inn2 100k
+Rpd2 0 pd2 1k
+Rpdb2 vdd2 pd2b 1k
+Rra2 0 ra2 1k
+Rrab2 vdd2 ra2b 1k
+CLp2 outp2 0 2p
+CLn2 outn2 0 2p
+xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b vdd2 0 aegna_afe
+
+.control
+set num_threads=1
+op
+let fdm = v(outp2) - v(outn2)
+let fcm = (v(outp2) + v(outn2)) / 2
+let vddv = v(vdd)
+echo "vdd $&vddv" > tran_scalars.txt
+echo "iref 25e-9" >> tran_scalars.txt
+echo "fin_dm $&fdm" >> tran_scalars.txt
+echo "fin_cm $&fcm" >> tran_scalars.txt
+tran 0.5u 12m
+meas tran viref avg v(iref) from=1.5m to=2m
+echo "iref_v $&viref" >> tran_scalars.txt
+let vin = v(sp) - v(sn)
+let ivdd = i(vdd)
+wrdata tran_wave.txt v(en) v(ready) v(outp) v(outn) ivdd vin
+* inner nodes for the design notes (not figures): OTA inputs, stage-1 outputs, CMFB
+wrdata tran_inner.txt v(xdut.xafe.gp) v(xdut.xafe.gn) v(xdut.xafe.xcore.xota.o1p) v(xdut.xafe.xcore.xota.o1n) v(xdut.xafe.xcore.cmc) v(xdut.xafe.xcore.xcmfb.u) v(xdut.xafe.xcore.xota.ts)
+.endc
+.end

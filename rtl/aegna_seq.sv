@@ -1,0 +1,118 @@
+// aegna_seq: wake-up sequencer of the Aegna channel.
+//
+// Modes (architecture section 6):
+//   en=0           OFF    pd=1 rst_a=1 ready=0, set without the clock
+//   en=1 rst_n=0   HOLD   pd=0 rst_a=1 ready=0 (analog biases up, Cf shorted)
+//   en=1 rst_n=1   WAKE   N_R clocks with rst_a=1 after en is synchronised
+//                  SETTLE N_S clocks with rst_a=0, ready=0
+//                  READY  rst_a=0, ready=1
+//
+// Timeline from en rising, in clk rising edges after it:
+//   edge 1      first synchroniser flop
+//   edge 2      OFF flop (the second synchroniser stage) clears: pd falls,
+//               WAKE starts (HOLD instead while rst_n is low)
+//   edge 2+N_R  rst_a falls (SETTLE)
+//   edge 2+N_R+N_S  ready rises: 22 edges, at most 22 T = 0.67 ms at 32.768 kHz.
+// From rst_n rising (en high, OFF already clear) the rst_n synchroniser
+// takes the same 2 edges, so ready again comes on edge 2+N_R+N_S.
+//
+// R9: en low sets the OFF flop asynchronously, once it has cleared the en
+// synchroniser's first flop (no clock edge either way). Its output alone
+// forces pd and rst_a (by gates) and asynchronously clears the counter and
+// the ready flop; ready is also gated by en and rst_n directly and by the
+// synchroniser flops they clear, so no en glitch can leave ready high over
+// a restarting channel. Leaving OFF goes only through the en synchroniser;
+// rst_n never touches the OFF flop, so HOLD keeps the analog on. Every
+// output is a flop or a gate of flops and inputs that cannot glitch high
+// (see the output section): they drive analog switch gates.
+// The clock only advances the state: a stopped clock holds it.
+//
+// Each flop has one asynchronous control of constant value (dfrtp/dfstp).
+
+module aegna_seq #(
+    parameter int unsigned N_R = 16,  // clocks with the input reset closed
+    parameter int unsigned N_S = 4    // clocks for the outputs to settle
+) (
+    input  logic clk,
+    input  logic en,
+    input  logic rst_n,
+    output logic pd,
+    output logic pd_b,
+    output logic rst_a,
+    output logic rst_a_b,
+    output logic ready
+);
+
+  localparam int unsigned N_T = N_R + N_S;
+  localparam int unsigned CW  = $clog2(N_T + 1);
+
+  logic          en1_q;       // en synchroniser, first stage
+  logic          off_q;       // OFF flop, second stage
+  logic          rs1_q, rs2_q;  // rst_n release synchroniser
+  logic [CW-1:0] cnt_q;       // clocks counted since WAKE started
+  logic          rst_q;       // registered rst_a of WAKE and SETTLE
+  logic          rdy_q;       // registered ready
+
+  // Counter and output flops are cleared by the OFF flop, or by rst_n
+  // through its synchroniser, so that both clears release on a clock edge
+  // and the counter never sees an asynchronous release.
+  wire clr_n = ~off_q & rs2_q;
+
+  // Codes above N_T are never reached in operation; if one appears, the
+  // next edge sets OFF, which clears the counter, and the wake restarts.
+  wire bad = (cnt_q > CW'(N_T));
+
+  logic [CW-1:0] cnt_d;
+  always_comb begin
+    cnt_d = cnt_q;
+    if (cnt_q < CW'(N_T)) cnt_d = cnt_q + 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) en1_q <= 1'b0;
+    else     en1_q <= 1'b1;
+
+  // The OFF flop is set by en low once en1_q has cleared: any en pulse that
+  // moves pd has first cleared en1_q, which holds ready low until a clock
+  // edge (see the outputs). A pulse that clears en1_q alone drops ready for
+  // under one clock and restarts nothing.
+  wire off_set_n = en | en1_q;
+
+  always_ff @(posedge clk or negedge off_set_n)
+    if (!off_set_n) off_q <= 1'b1;
+    else            off_q <= (off_q & ~en1_q) | bad;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {rs2_q, rs1_q} <= 2'b00;
+    else        {rs2_q, rs1_q} <= {rs1_q, 1'b1};
+
+  always_ff @(posedge clk or negedge clr_n)
+    if (!clr_n) cnt_q <= '0;
+    else        cnt_q <= cnt_d;
+
+  // Output flops decode the next count, so each changes on the same edge as
+  // the counter and never follows a counter glitch.
+  always_ff @(posedge clk or negedge clr_n)
+    if (!clr_n) rst_q <= 1'b1;
+    else        rst_q <= bad | (cnt_d < CW'(N_R));
+
+  always_ff @(posedge clk or negedge clr_n)
+    if (!clr_n) rdy_q <= 1'b0;
+    else        rdy_q <= ~bad & (cnt_d == CW'(N_T));
+
+  // Outputs. pd is the OFF flop itself. rst_a is 1 while off_q is 1, and
+  // rst_q is held set whenever off_q falls, so the OR cannot glitch low.
+  // ready: en and rst_n take it low one gate after they fall. The OFF flop
+  // is slow to show (its Q rises through the kit's high-Vt PMOS: pd rises
+  // about 100 ns after its set at ss 0.9 V 0 C), so en may be back high
+  // before pd has moved; en1_q and rs2_q, cleared by en and rst_n ahead of
+  // the OFF flop and rst_q (which they set), and set again only on a clock
+  // edge, keep ready low until pd_b and rdy_q have followed. ready rises
+  // only with rdy_q on a clock edge, the other inputs already high.
+  assign pd      = off_q;
+  assign pd_b    = ~off_q;
+  assign rst_a   = off_q | rst_q;
+  assign rst_a_b = ~rst_a;
+  assign ready   = rdy_q & ~off_q & en1_q & rs2_q & en & rst_n;
+
+endmodule

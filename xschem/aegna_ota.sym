@@ -1,0 +1,51 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 260 80 260 {}
+L 4 -80 -20 -80 260 {}
+L 4 80 -20 80 260 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=gp dir=inout}
+L 4 -100 0 -80 0 {}
+T {gp} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=gn dir=inout}
+L 4 -100 20 -80 20 {}
+T {gn} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=outp dir=inout}
+L 4 -100 40 -80 40 {}
+T {outp} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=outn dir=inout}
+L 4 -100 60 -80 60 {}
+T {outn} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=cmc dir=inout}
+L 4 -100 80 -80 80 {}
+T {cmc} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbp dir=inout}
+L 4 -100 100 -80 100 {}
+T {vbp} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vbpc dir=inout}
+L 4 -100 120 -80 120 {}
+T {vbpc} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vbnc dir=inout}
+L 4 -100 140 -80 140 {}
+T {vbnc} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=pd dir=inout}
+L 4 -100 160 -80 160 {}
+T {pd} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=pd_b dir=inout}
+L 4 -100 180 -80 180 {}
+T {pd_b} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=vdd dir=inout}
+L 4 -100 200 -80 200 {}
+T {vdd} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=vss dir=inout}
+L 4 -100 220 -80 220 {}
+T {vss} -75 214 0 0 0.15 0.15 {}
+T {@symname} -60 245 0 0 0.2 0.2 {}
+T {@name} -60 -35 0 0 0.2 0.2 {}

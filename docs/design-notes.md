@@ -1,0 +1,122 @@
+# Aegna design notes
+
+Each design failure met while building the first circuit: symptom, cause, fix, and
+the run that showed it. "Scratch deck" means an ngspice deck of the block's first
+sizes, run outside the project at the named corner before the schematic was drawn;
+those decks are not kept. Runs named `signoff sim ... BENCH --corner C` are the
+project's benches. Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot
+(ff, 1.1 V, 70 C).
+
+## Kit and tool facts found on the way
+
+- **nf > 1 needs ngspice's hsa mode.** A device with nf = 2 stopped the first
+  scratch run ("Pclm = -0.14 is not positive"): without `ngbehavior=hsa` ngspice
+  bins the finger width as the whole width. signoff runs in that mode; scratch
+  decks need it in `.spiceinit`.
+- **abstol.** With ngspice's default abstol (1 pA) a branch carrying pA is
+  "converged" with pA of KCL error: the vcm divider read 0.07 V instead of 0.41 V in a
+  scratch reset-mode deck at ss_cold. Every bench sets `abstol=1e-15` beside
+  `gmin=1e-15` (R5).
+- **xschem.** `expr(0.29 / @W)` is left unevaluated; `expr(0.29 / @W )` (a space
+  before the parenthesis) is evaluated. A symbol pin box off the label point by half a
+  unit opens the pin (the core's first netlist had nets `net1..net19`). A symbol pin
+  whose direction differs from the schematic's pin makes xschem exit 10 while it
+  still writes the netlist; the Makefile treats that as a failure. `make netlist`
+  also fails on any `@` left in a netlist.
+
+## Operational amplifier (aegna_ota)
+
+1. **Mirror ratios off by 30 %.** Symptom: M13/Mc9 = 6.5 and M10/Mc10 = 3.7 for
+   9 and 3, tail 43 nA for 72 nA (scratch open-loop deck, tt). Cause: the copies
+   were drawn with other finger widths than their diodes (0.5 um against 1.5 um),
+   and narrow-width effects move the threshold. Fix: every mirror is made of equal
+   fingers of one unit (nf multiples); the bias and the tail share the unit W/L 1/2.
+2. **The Mc:Ma split set by DIBL.** Symptom: Mc carried 0.6 of Ma instead of 0.5,
+   so the top diodes (Ia - Ic, a difference) carried 35 % less, and with them
+   stage 2 (scratch deck, tt, L = 0.5 um inputs). Cause: the Ma drains sit at the
+   folding-diode voltage, the Mc drains 0.15 V lower; at L = 0.5 um the inputs'
+   Early voltage is 0.65 V. Fix: inputs at L = 1 um, folding diodes with a
+   low-voltage cascode (Md1, Md2) so that the diode and its copies see the same Vds.
+   The split is still 0.55 at tt (otaeq prints the branch currents).
+3. **Noise of the folding mirror.** Symptom: 22 uVrms input-referred (1 Hz-1 kHz,
+   scratch closed-loop deck, tt), 1/f of the folding diodes Ma3/Ma4 (2 um2 units)
+   alone 16 uVrms; thermal 8 uVrms, 70 % of it from the NMOS mirror. Cause: the
+   folding mirror carries the input current with a noise gain of 5 of the 7 of
+   Gm1, and the kit's nfet_01v8_lvt (tnoimod = 1) gives a weak-inversion diode
+   2.4 times the thermal current noise of a pfet_01v8_lvt at the same current.
+   Attempts: longer units (W/L 2/10, 2/20: 1/f down, thermal unchanged, the mirror
+   pole fp3 falls and the reset loop with it, to 24 deg at tt with 2/20);
+   narrow-long units for moderate inversion (0.42/20: 1/f up); wide-short units
+   30/1 (30 um2, weak inversion: fp3 stays at 420 kHz). Fix taken: units 30/1, tail
+   raised from 6 to 8 bias units (I ~ 66 nA), top mirror units 3/3. Result: see
+   the noise row; at ff_hot the row is not met (pending, with its figure).
+4. **Reset-mode instability (design review R6, second review case 2).** Symptom: the
+   loop with the reset switch closed had 28 deg of phase margin with a 10 Ohm
+   electrode (scratch reset deck, tt, no series resistor) and 60 deg with 80 kOhm in
+   series with Cin; with the noise-sized folding mirror, 24 to 40 deg with 80 kOhm.
+   Cause: closing the switch puts Cin on the output; the second pole falls below
+   the crossover and the feedforward zero no longer cancels it. Fix: a kit
+   resistor (res_high_po) in series with each Cin inside the IP, 150 kOhm (zero
+   near 50 kHz); its noise is counted by the noise bench.
+5. **A second operating point with both outputs near vdd.** Symptom: the operating
+   point at ss_cold, and one of three mismatch samples at tt (cmrr bench), had
+   outp = outn = 0.93 V, the OTA's tail with 1 mV across it, gain 0.2. Cause: the
+   input common mode follows the output common mode (pseudo-resistors, reset
+   switch); a high input common mode starves the tails, and the common-mode loop's
+   only actuator, the Mb tail, starves with them: a latched state. Attempts: a
+   weak pull-up on o1 (too weak to break it); a second comparator pulling the
+   outputs down when the reference branch dominates (it fought the start-up aid at
+   ff_hot, 68 uA); moving the actuator to the top diodes (left o1 undefined, outputs
+   stuck low). Fix: Mf1/Mf2, PMOS sources from vdd into o1p/o1n on the same mirror
+   as the Mb tail: they need no input headroom, so a high output common mode always
+   raises o1 and pulls the outputs down. After the fix: no latched state in the ac
+   bench at the three corners without a node set, and 30 mismatch samples of the
+   cmrr bench at tt in the recording state (see the cmrr row).
+6. **Start-up from power-down.** Symptom: with the outputs and the inputs at 0 V
+   (as the power-down clamps leave them) the outputs could not rise (scratch deck,
+   ff_hot): with the inputs at 0 V, Ma sits in triode, the top diodes carry
+   nothing, and M13/M14 with them. Fix: a start-up aid in aegna_cmfb: when the
+   reference branch carries less than a ninth of the sense branch, u falls and
+   Mup1/Mup2 pull the outputs up. A first threshold (sense branch above 5/3 of the
+   tail) tripped in normal operation at ff_hot, where the loop's static common-mode
+   error alone puts 1.4 tails in the sense branch; the ratio threshold does not.
+7. **Static common-mode error.** Symptom: the output common mode sat 34 to 77 mV
+   from vcm at the corners (scratch decks). Cause: the current the folding nodes
+   need from the common-mode actuators moves with the Ma:Mc split (item 2) by a
+   third across corners, and the weak-inversion CMFB needs tens of mV to follow.
+   Fix: Mo sized so that the three corners straddle the centre (Mo = 10 units); the
+   error stays within about 60 mV, printed by the ac bench (out_cm_v against vcm_v).
+
+## Bias (aegna_bias)
+
+8. **iref pin at -0.4 V.** Symptom: at ss_cold the master diode carried 11.8 nA of
+   the 25 nA reference and the iref pin went to -0.41 V, with the clamp conducting
+   backwards (scratch deck). Cause: a PMOS switch in series with the diode, at
+   Vsg = 0.44 V, could not pass 25 nA. Fix: the diode's drain is the pin; the switch
+   only closes the gate-to-drain connection and carries no DC current.
+9. **vcm divider.** A divider of two long lvt diodes settles fast enough at
+   ss_cold (0.1 nA) and costs 15 nA at ff_hot; the input-branch replica of the plan
+   is not built yet (pending, R1).
+
+## Input network (aegna_input)
+
+10. **Pseudo-resistor and reset switch (block bench pseudores at tt, ss_cold,
+    ff_hot).** The source-coupled pair with a follower level shifter meets R at tt
+    and ss_cold but not at ff_hot (4 GOhm); its cycle-averaged shift of g under a
+    full-scale tone is 23 to 58 mV (budget 10 mV); the reset switch's channel
+    leakage when off (gate at vdd) dominates the feedback element at tt and ff_hot
+    and rectifies. Cause (from the bench): a follower's shift anti-tracks the
+    pseudo-resistor's threshold, and a 0-to-vdd gate cannot turn an lvt switch of
+    a few kOhm off to the pA level at 70 C. Not fixed in this circuit: pending.
+11. **Gain 1.5 dB low.** Symptom: ac gain_db 38.5 at tt (ac bench). Cause: the reset
+    switch (W = 40 um) and its dummy have their wells on o, so their drain junctions
+    on g sit across Cf (about 25 fF on 200 fF). Fix: switch 20/0.35 (Ron still a
+    fifth of the series resistor at ss_cold), dummy removed: 39.68 dB. Release charge
+    injection without the dummy is common to both sides; its differential part is
+    read by tran's wake_err_mv.
+12. **Full-scale tone clipped on one side.** Symptom: in the tran bench at tt the
+    outputs' upper excursion stopped at 0.5 V while the lower went to 0.03 V; the
+    common mode moved by 168 mV and the tone's gain read 39.50 dB against 39.68 dB
+    small-signal. Cause: the pseudo-resistor conducts when o rises above g: with
+    1 nA in the level shifter its shift (0.19 V) lets the o-side device turn on
+    at about +70 mV, and it shunts Cf. Fix: 3 nA per level shifter (bias Mps).
