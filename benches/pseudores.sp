@@ -18,6 +18,7 @@
 *                zero; the middle node m is put at its own periodic balance
 *                (zero drift per cycle) for each offset; offsets swept,
 *                zero crossing interpolated
+*   gshift_abs_mv  its magnitude (the project's row pseudo_shift, second review case 1)
 *   ron_kohm     reset switch closed (rst = vdd), g = o = vcm, +-1 mV
 *   vgo_op_mv    V(g) - V(o) of the free DUT at the operating point
 *   vsh_mv       level shift V(vgp) - V(m) at the operating point
@@ -250,6 +251,8 @@ while k < np - 1
 end
 if found > 0
   echo "gshift_mv = $&gsh"
+  let gsha = abs(gsh)
+  echo "gshift_abs_mv = $&gsha"
 else
   echo "gshift: no zero crossing of the mean current among the measured offsets"
 end

@@ -15,8 +15,10 @@ Cref iref 0 2p
 Vcmi ecm 0 0.3
 Rsp ecm inp 100k
 Rsn ecm inn 100k
-* clock and en follow the ramping supply (en tied high through 1 kOhm)
-Bclk clkd 0 v = v(vdd) * (sin(2*3.14159265*32768*time) > 0 ? 1 : 0)
+* clock and en follow the ramping supply (en tied high through 1 kOhm): the clock is a
+* 0/1 pulse with 10 ns edges scaled by the supply
+Vclkref clkref 0 pulse(0 1 0 10n 10n {0.5/32768-10n} {1/32768})
+Bclk clkd 0 v = v(vdd) * v(clkref)
 Rclk clkd clk 1k
 Ren vdd en 1k
 Vrst rstd 0 pwl(0 0 200u 0 200.01u {vdd})

@@ -1,0 +1,23 @@
+# Aegna review table
+
+Each finding of the plan's design review ("Aegna design review of the plan",
+findings R1 to R13) with the test or run that shows it in this project and its
+result now. Runs: "full run" is `signoff run signoff/aegna.toml` on commit c19b3d6
+(2026-12-24, schematics); "sim" is `signoff sim signoff/aegna.toml BENCH --corner C`
+on the same sources.
+
+| id | finding | test or run | result now |
+|---|---|---|---|
+| R1 | headroom of the first stage at 0.9 V, cold | otaeq prints the worst \|Vds\| - \|Vdsat\| with its device and the tails' Vds; sim otaeq at ss_cold; the otaeq deck of that run with the kit's sf section at 0.9 V, 0 C (run by hand from the run folder, not a configured corner) | tt: worst 67 mV (folding diode Ma4), tail 331 mV. ss_cold: worst 46 mV at the tail M0 (Vds 94 mV), under the 50 mV budget. sf 0.9 V 0 C: worst 14 mV at the tail (Vds 60 mV). Not met at the slow corners: vcm is a supply divider, not the input-branch replica of the plan (pending). V(gp) - V(outp): ac prints it, under 3.4 mV at the three corners |
+| R2 | stage-2 current against the feedforward equation | otaeq prints n, Cc, CL and the branch currents | tt: n = 8.2, Cc = 2.59 pF, CL = 2.24 pF, I(M13) = 124 nA, I(M0) = 102 nA; zp_ratio 0.974 (met); power 612 nW at tt (met) |
+| R3 | mirror poles and mirror noise | otaeq prints fp3, fp4 (eq. 23-24, with the diodes' total gate capacitance); noise prints each block's and the largest devices' shares | tt: fp3 419 kHz, fp4 192 kHz against a GBW of 311 kHz (below the 3 x GBW of the plan: the folding mirror was sized for noise, design notes item 3). Noise at ff_hot 12.9 uVrms: folding diodes Ma3/Ma4 5.9 uVrms each, the series resistors 2.3 uVrms each side. Not met at ff_hot (pending) |
+| R4 | pseudo-resistor when hot | block bench pseudores at tt, ss_cold, ff_hot (run by the block's designer from its run folder; not a configured row); ac fl_hz at the corners | R at 0 V: 5.1 TOhm (tt), 161 TOhm (ss_cold), 0.004 TOhm (ff_hot, fails the 1.6 TOhm budget); f_low 49.6 Hz and gain 38.1 dB at ff_hot (full run). Pending |
+| R5 | gmin sets the input node | ac at tt with the default gmin and with 1e-15 (run once, by hand from the run folder) | every bench sets gmin 1e-15 and abstol 1e-15; the comparison run with the default gmin was not made in this issue: pending |
+| R6 | reset-mode stability | stab: rst_pm_deg, the worst of the differential and common-mode loops with rst_a closed, with the 100 kOhm bench electrode and a 100 Ohm one | 48.3 deg (tt), 53.6 (ss_cold), 44.4 (ff_hot: pending) |
+| R7 | wake error against the READY operating point | tran: wake_err_mv against an identical aegna_afe in the same deck held in READY; the planted case (4 fF from rst_a to gp) | 0.18 mV at tt; 172 mV at ss_cold, where the reference channel's operating point is a second state with its outputs at 0.62 V; 428 mV at ff_hot, where the sequencer restarted after ready (design notes). The planted 4 fF case was not run in this issue: pending |
+| R8 | CMFB input range | tran prints the output common-mode excursion during the tone (cm_excursion_mv) | 117 mV (tt), 193 mV (ss_cold), 110 mV (ff_hot): the weak-inversion pairs saturate at full scale; function_tt is met at tt (39.58 dB) with 0.08 dB of margin. The 20 % sensing-gain budget line is not met: pending |
+| R9 | en glitches | the OFF flop in rtl/aegna_seq.sv; the RTL bench tb/aegna_seq_en_tb.sv (en pulses in READY and mid-WAKE, stopped clock), run by `make test` | failures = 0. The transistor-level glitch run at ss_cold (outside CI) was not made: pending |
+| R10 | model GBW | (model not built) | not built yet |
+| R11 | CMRR over mismatch | cmrr, 30 fixed-seed samples at tt (full run) | worst 69.4 dB (sample 17); all 30 in the recording state |
+| R12 | CI time of the whole-circuit transient | tran at each corner (sim, and the full run: 11 min in all) | tran at tt: 5 min 0 s to 5 min 25 s (sim runs); the whole sign-off run: 11 min |
+| R13 | junction leakage on the input node | ac prints V(gp) - V(outp) at each corner | -0.39 mV (tt), -0.98 mV (ss_cold), 0.00 mV (ff_hot); the reset switch's channel leakage when off dominates the feedback element (pseudores), pending with R4 |
