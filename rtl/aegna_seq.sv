@@ -102,13 +102,14 @@ module aegna_seq #(
 
   // Outputs. pd is the OFF flop itself. rst_a is 1 while off_q is 1, and
   // rst_q is held set whenever off_q falls, so the OR cannot glitch low.
-  // ready: en and rst_n take it low one gate after they fall. The OFF flop
-  // is slow to show (its Q rises through the kit's high-Vt PMOS: pd rises
-  // about 100 ns after its set at ss 0.9 V 0 C), so en may be back high
-  // before pd has moved; en1_q and rs2_q, cleared by en and rst_n ahead of
-  // the OFF flop and rst_q (which they set), and set again only on a clock
-  // edge, keep ready low until pd_b and rdy_q have followed. ready rises
-  // only with rdy_q on a clock edge, the other inputs already high.
+  // ready: en and rst_n take it low a gate or two after they fall. The OFF
+  // flop is slow to show (its Q rises through the kit's high-Vt PMOS: pd
+  // rises about 100 ns after its set at ss 0.9 V 0 C), so en may be back
+  // high before pd has moved. en1_q and rs2_q are cleared by en and rst_n,
+  // and their clearing is what sets the OFF flop and rst_q; set again only
+  // on a clock edge, they keep ready low until pd_b and rdy_q have
+  // followed. ready rises only with rdy_q on a clock edge, the other
+  // inputs already high.
   assign pd      = off_q;
   assign pd_b    = ~off_q;
   assign rst_a   = off_q | rst_q;

@@ -40,8 +40,9 @@ pseudo-resistor with a level-shifted gate; Srst is the reset switch across Cf.
 
 All figures below come from one run of `signoff run signoff/aegna.toml` on commit
 c19b3d6 (2026-12-24), simulated from the schematics (no layout is extracted yet);
-the startup row's figures come from `signoff sim signoff/aegna.toml startup` on the
-corrected startup bench (same date, see design notes). Corners: tt (1.0 V, 27 C),
+the startup row's figures come from `signoff sim signoff/aegna.toml startup` at each
+corner on the corrected startup bench (same date; the full run's startup bench had a
+chattering clock, see design notes). Corners: tt (1.0 V, 27 C),
 ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C). Only SIGNOFF PASS is signed off;
 this circuit is not: the run ends SIGNOFF OPEN once the pending list holds its open
 rows (the list is in signoff/pending, with each reason).
@@ -61,7 +62,7 @@ rows (the list is in signoff/pending, with each reason).
 | dm_stability, deg (>= 45) | 95.4 | 95.5 | 93.5 | schematic | met |
 | cm_stability, deg (>= 45) | 75.2 | 77.3 | 71.3 | schematic | met |
 | reset_stability, deg (>= 45) | 48.3 | 53.6 | 44.4 | schematic | pending at ff_hot |
-| startup, mV (<= 10) | see signoff/pending | | | schematic | pending |
+| startup, mV (<= 10) | 0.11 | 0.73 | 428.1 | schematic | pending at ff_hot |
 | gm_ratio (6.3 to 7.7, tt) | 6.45 | | | schematic | met |
 | ff_zero (0.75 to 1.33, tt) | 0.974 | | | schematic | met |
 | model_fh, seq_bench, seq_reset, flow_* | not built | | | | pending |

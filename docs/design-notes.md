@@ -120,3 +120,12 @@ project's benches. Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot
     small-signal. Cause: the pseudo-resistor conducts when o rises above g: with
     1 nA in the level shifter its shift (0.19 V) lets the o-side device turn on
     at about +70 mV, and it shunts Cf. Fix: 3 nA per level shifter (bias Mps).
+
+## Benches
+
+13. **Startup bench restarted the sequencer.** Symptom: the startup bench read
+    439 to 474 mV at every corner (full run); ready rose at 0.65 ms and fell again,
+    pd pulsed with en high. Cause: the bench's clock was a behavioural source
+    switching on the sign of a sine, which chattered at each zero crossing and gave
+    the sequencer bursts of edges. Fix: a 0/1 pulse with 10 ns edges scaled by the
+    ramping supply. After it: 0.11 mV (tt), 0.73 mV (ss_cold), 428 mV (ff_hot, open).
