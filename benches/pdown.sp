@@ -7,6 +7,9 @@
 .include $ROOT/netlist/aegna_afe.spice
 .include $ROOT/netlist/aegna.spice
 .option gmin=1e-15 abstol=1e-15
+* reltol 1e-5: at the default the kit cells' flops let data through on a long time step across
+* a 10 ns clock edge and the sequencer miscounts (a solver artefact, design notes)
+.option reltol=1e-5
 
 Vdd vdd 0 {vdd}
 Iref iref 0 25n

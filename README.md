@@ -38,11 +38,9 @@ pseudo-resistor with a level-shifted gate; Srst is the reset switch across Cf.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/aegna.toml` on commit
-c19b3d6 (2026-12-24), simulated from the schematics (no layout is extracted yet);
-the startup row's figures come from `signoff sim signoff/aegna.toml startup` at each
-corner on the corrected startup bench (same date; the full run's startup bench had a
-chattering clock, see design notes). Corners: tt (1.0 V, 27 C),
+All figures below come from one run of `signoff run signoff/aegna.toml` on the sources
+of this commit (2026-12-24; the run that CI repeats), simulated from the schematics (no
+layout is extracted yet). Corners: tt (1.0 V, 27 C),
 ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C). Only SIGNOFF PASS is signed off;
 this circuit is not: the run ends SIGNOFF OPEN once the pending list holds its open
 rows (the list is in signoff/pending, with each reason).
@@ -53,21 +51,22 @@ rows (the list is in signoff/pending, with each reason).
 | f_high, Hz (>= 2000) | 2834 | 2377 | 4288 | schematic | met |
 | noise, uVrms 1 Hz-1 kHz (<= 12) | 10.67 | 10.24 | 12.92 | schematic | pending at ff_hot |
 | cmrr at 50 Hz, dB (>= 50, worst of 30 samples at tt) | 69.4 | | | schematic | met |
-| power, nW (<= 650, tt) | 611.7 | | | schematic | met |
+| power, nW (<= 650, tt) | 611.3 | | | schematic | met |
 | power-down current, nA (<= 20, tt) | 0.60 | | | schematic | met |
-| wake, ms (<= 1) | 0.480 | 0.663 | 1.151 | schematic | pending at ff_hot |
-| wake_settled, mV (<= 10) | 0.18 | 172.5 | 428.1 | schematic | pending |
+| wake, ms (<= 1) | 0.663 | 0.663 | 0.663 | schematic | met |
+| wake_settled, mV (<= 10) | 151.7 | 86.0 | 0.006 | schematic | pending (bench reference, see pending) |
 | function_tt, dB (39.5 to 40.5) | 39.58 | | | schematic | met |
 | function, dB (39.5 to 40.5) | 39.58 | 39.70 | 38.01 | schematic | pending at ff_hot |
 | dm_stability, deg (>= 45) | 95.4 | 95.5 | 93.5 | schematic | met |
 | cm_stability, deg (>= 45) | 75.2 | 77.3 | 71.3 | schematic | met |
 | reset_stability, deg (>= 45) | 48.3 | 53.6 | 44.4 | schematic | pending at ff_hot |
-| startup, mV (<= 10) | 0.11 | 0.73 | 428.1 | schematic | pending at ff_hot |
+| startup, mV (<= 10) | 149.9 | 25.1 | 0.006 | schematic | pending (bench reference, see pending) |
 | gm_ratio (6.3 to 7.7, tt) | 6.45 | | | schematic | met |
 | ff_zero (0.75 to 1.33, tt) | 0.974 | | | schematic | met |
 | model_fh, seq_bench, seq_reset, flow_* | not built | | | | pending |
 | noise_stretch, uVrms (<= 6, tt; stretch) | 10.67 | | | schematic | missed (stretch) |
 | f_low, Hz (<= 0.5; stretch) | 0.019 | 0.0013 | 49.6 | schematic | missed at ff_hot (stretch) |
+| pseudo_shift, mV (<= 10; project's own row) | not measured | | | schematic | pending |
 
 The technique at tt (otaeq): Gm1/gma1 = 6.45, Gmf/((1 + CL/Cc) Gm1) = 0.974,
 n = 8.2, Cc = 2.59 pF, CL = 2.24 pF, GBW = 311 kHz, second pole 231 kHz against the

@@ -129,3 +129,10 @@ project's benches. Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot
     switching on the sign of a sine, which chattered at each zero crossing and gave
     the sequencer bursts of edges. Fix: a 0/1 pulse with 10 ns edges scaled by the
     ramping supply. After it: 0.11 mV (tt), 0.73 mV (ss_cold), 428 mV (ff_hot, open).
+14. **Sequencer miscount in ngspice (found by the sequencer's smoke bench).** At the
+    default reltol the kit cells' flops let data through on a long time step across a
+    10 ns clock edge (0 to 3, 7 to 14); with reltol 1e-5 the count is right. The
+    transient benches that hold the sequencer (tran, pdown, startup) set it. The full
+    run of commit c19b3d6 was made before this: its wake (1.15 ms) and its output drop
+    after ready at ff_hot came from it; the startup bench at ff_hot went from 428 mV
+    to 0.006 mV.
