@@ -9,7 +9,7 @@ Stage 1: six pfet_01v8_lvt inputs Ma (I/2), Mb (I/4), Mc (I/4); bottom mirror 1:
 top mirror 1:P:n = Mc10:M10:M14 = 1:3:8, so Gm1 = (m + kP + (P+1)/2) gma1 = 7 gma1.
 Stage 2: common-source M11/M12 with the n-ratio copies M13/M14 of the top diodes as loads: the feedforward
 Gmf = (k + 1/2) n gma1 = 12 gma1 ~ (1 + CL/Cc) Gm1 puts the Miller zero on the second pole.
-I ~ 52 nA at tt (tail 8 units of the bias unit, 12.5 nA each, shared by Ma and Mc); Mb has its own tail M0b; M0b and Mf1/Mf2
+Tail M0 of 8 bias units (12.5 nA each, 100 nA) shared by Ma and Mc: Ia ~ 33 nA, Ic ~ 18 nA at tt (otaeq); Mb has its own tail M0b; M0b and Mf1/Mf2
 are the common-mode loop's actuators, set through cmc. Power-down: outputs, o1 and cmc-driven nodes clamped.} -1200 -1400 0 0 0.3 0.3 {}
 C {iopin.sym} -1200 -1000 0 0 {name=p1 lab=gp}
 C {iopin.sym} -1200 -970 0 0 {name=p2 lab=gn}

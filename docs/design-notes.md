@@ -114,12 +114,16 @@ project's benches. Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot
     fifth of the series resistor at ss_cold), dummy removed: 39.68 dB. Release charge
     injection without the dummy is common to both sides; its differential part is
     read by tran's wake_err_mv.
-12. **Full-scale tone clipped on one side.** Symptom: in the tran bench at tt the
-    outputs' upper excursion stopped at 0.5 V while the lower went to 0.03 V; the
-    common mode moved by 168 mV and the tone's gain read 39.50 dB against 39.68 dB
-    small-signal. Cause: the pseudo-resistor conducts when o rises above g: with
-    1 nA in the level shifter its shift (0.19 V) lets the o-side device turn on
-    at about +70 mV, and it shunts Cf. Fix: 3 nA per level shifter (bias Mps).
+12. **Full-scale tone compressed.** Symptom: in the tran bench at tt the outputs'
+    upper excursion stopped near 0.5 V while the lower went to 0.03 V; the common mode
+    moved by 168 mV and the tone's gain read 39.50 dB against 39.68 dB small-signal.
+    Cause, read from the inner nodes of that run: the output common mode drifts under
+    the tone once the CMFB's weak-inversion pairs saturate (R8), and the low output
+    then reaches the bottom of its range. Two changes moved the figure: 3 nA instead of
+    1 nA in each level shifter (bias Mps, 39.61 dB) and Mo from 10 to 7 units so that
+    the loop is balanced at tt (39.58 dB, common-mode excursion 117 mV); longer CMFB
+    tails (L = 16 um) gave 39.55 dB and were not kept. The CMFB's range is still open
+    (R8, pending); function_tt is met with 0.08 dB of margin.
 
 ## Benches
 

@@ -19,5 +19,5 @@ on the same sources.
 | R9 | en glitches | the OFF flop in rtl/aegna_seq.sv; the RTL bench tb/aegna_seq_en_tb.sv (en pulses in READY and mid-WAKE, stopped clock), run by `make test` | failures = 0. The transistor-level glitch run at ss_cold (outside CI) was not made: pending |
 | R10 | model GBW | (model not built) | not built yet |
 | R11 | CMRR over mismatch | cmrr, 30 fixed-seed samples at tt (full run) | worst 69.4 dB (sample 17); all 30 in the recording state |
-| R12 | CI time of the whole-circuit transient | tran at each corner (sim, and the full run: 11 min in all) | tran at tt: 5 min 0 s to 5 min 25 s (sim runs, before the reltol change); the whole sign-off run: 11 min before and about 16 min after it |
+| R12 | CI time of the whole-circuit transient | tran at each corner (sim, and the full run: 11 min in all) | tran at tt: 5 min 0 s to 5 min 25 s (sim runs, before the reltol change); the whole sign-off run: 11 min before and 18 min after it |
 | R13 | junction leakage on the input node | ac prints V(gp) - V(outp) at each corner | -0.39 mV (tt), -0.98 mV (ss_cold), 0.00 mV (ff_hot); the reset switch's channel leakage when off dominates the feedback element (pseudores), pending with R4 |
