@@ -5,6 +5,8 @@
 #   make main                    the whole channel at typical (tran bench, tt)
 #   make signoff                 signoff run on every configuration in signoff/
 #   make test                    the project's own tests (measurements, scripts, RTL bench)
+#   make crossings               block benches at the process crossings, into build/crossings (outside CI)
+#   make mismatch                the wake on 10 mismatch samples at tt, into build/mismatch (outside CI)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
@@ -17,7 +19,11 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist
 
-.PHONY: all netlist seq sim main signoff test clean
+CROSSINGS := sf_0v9_0c,fs_0v9_70c,ff_0v9_70c,ss_0v9_0c_low,ff_1v1_70c_high
+CROSSING_BENCHES := otaeq pseudores ac stab seq_smoke
+JOBS ?= 2
+
+.PHONY: all netlist seq sim main signoff test crossings mismatch clean
 all: netlist seq
 
 netlist: $(NETLISTS)
@@ -52,6 +58,19 @@ signoff: netlist seq
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
 	done; exit $$rc
+
+# Both keep going past failing rows: the table lists every run, failures too.
+crossings: netlist seq
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) \
+	  --out build/crossings/runs 2>&1 | tee build/crossings/signoff.log
+	$(PYTHON) scripts/figure_table.py build/crossings/runs build/crossings
+
+mismatch: netlist seq
+	@mkdir -p build/mismatch
+	signoff sim benches/mismatch.toml wake --corner tt -j $(JOBS) \
+	  --out build/mismatch/runs 2>&1 | tee build/mismatch/signoff.log
+	$(PYTHON) scripts/figure_table.py build/mismatch/runs build/mismatch
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

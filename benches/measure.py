@@ -5,7 +5,9 @@ Each bench deck writes plain columns with ngspice's wrdata into its run folder
 (the current directory); `python3 benches/measure.py BENCH` reads them and
 prints one `name = number` line per figure, as benches.md defines them.  A
 figure that cannot be measured is not printed, so its row fails; a missing or
-garbled file is an error (exit 1).
+garbled file is an error (exit 1).  Every bench first reads the run's log (run.log):
+a run whose operating point fell back to ngspice's transient one gives no figure at
+all (exit 1).
 
 wrdata writes, for every vector, a pair of columns (scale, value); complex
 vectors give (scale, real, imag).  The readers below take that layout.
@@ -133,17 +135,28 @@ def first_crossing(t, v, level, rising=True, after=0.0):
     return None
 
 
-def sine_amplitude(t, v, freq, t0, t1):
-    """Least-squares amplitude of a sine of known frequency (with offset and
-    a linear drift) over [t0, t1], on non-uniform time points."""
+def harmonic_amplitudes(t, v, freq, t0, t1, count=5):
+    """Least-squares amplitudes of the fundamental and its harmonics up to count (with
+    offset and a linear drift) over [t0, t1]; the data must cover the whole window."""
+    if len(t) < 2 or t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise MeasureError("the data do not cover %g to %g s" % (t0, t1))
     m = (t >= t0) & (t <= t1)
-    if m.sum() < 20:
+    if m.sum() < 20 * count:
         raise MeasureError("too few points in the fit window")
     tt, vv = t[m], v[m]
-    w = 2 * math.pi * freq
-    basis = np.column_stack([np.sin(w * tt), np.cos(w * tt), np.ones_like(tt), tt - tt[0]])
-    coef, *_ = np.linalg.lstsq(basis, vv, rcond=None)
-    return float(math.hypot(coef[0], coef[1]))
+    cols = [np.ones_like(tt), tt - tt[0]]
+    for k in range(1, count + 1):
+        w = 2 * math.pi * freq * k
+        cols += [np.sin(w * tt), np.cos(w * tt)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), vv, rcond=None)
+    return [float(math.hypot(coef[2 * k], coef[2 * k + 1])) for k in range(1, count + 1)]
+
+
+def thd_percent(amplitudes):
+    """100 * rms of the harmonics over the fundamental, from harmonic_amplitudes."""
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 100.0 * math.sqrt(sum(a * a for a in amplitudes[1:])) / amplitudes[0]
 
 
 def window_mean(t, v, t0, t1):
@@ -185,6 +198,24 @@ def read_scalars(path):
     return out
 
 
+# ngspice's own words when every homotopy failed and it took the transient operating point
+FALLBACK_MARKS = ("source stepping failed", "transient op started")
+
+
+def check_solved(path="run.log"):
+    """Refuse a run whose operating point fell back to ngspice's transient one: the TOhm
+    input nodes do not settle there, so every figure of that run is void."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    low = text.lower()
+    for mark in FALLBACK_MARKS:
+        if mark in low:
+            raise MeasureError("%s: '%s': the operating point fell back to the transient "
+                               "one and the run's figures are void" % (path, mark))
+
+
 def bench_ac():
     f, h = read_complex("ac_h.txt")
     g, fh, fl = band_figures(f, h)
@@ -220,27 +251,45 @@ def bench_cmrr():
     print("cmrr_db = %.3f" % (20 * math.log10(adm / acm)))
 
 
-def bench_tran():
+TONE_START = 2e-3
+FIT_WINDOW = (7e-3, 17e-3)       # one whole cycle after the tone's first half-cycle
+
+
+def bench_wake():
+    """Wake figures of the tran deck, which a run to 2 ms (no tone) also gives."""
     s = read_scalars("tran_scalars.txt")
     for k in ("vdd", "iref", "iref_v", "fin_dm", "fin_cm"):
         if k not in s:
             raise MeasureError("tran_scalars.txt lacks %s" % k)
     t, (en, ready, outp, outn, ivdd, vin) = read_real("tran_wave.txt", 6)
+    if t[-1] < TONE_START * (1 - 1e-9):
+        raise MeasureError("the run stopped at %g s, before the rest window's end" % t[-1])
     half = s["vdd"] / 2
+    dm, cm = outp - outn, (outp + outn) / 2
     ten = first_crossing(t, en, half, True, 0.0)
     trd = first_crossing(t, ready, half, True, 0.0)
     if ten is not None and trd is not None:
         print("wake_ms = %.5f" % ((trd - ten) * 1e3))
-        dm, cm = outp - outn, (outp + outn) / 2
-        err = worst_deviation(t, (dm, cm), (s["fin_dm"], s["fin_cm"]), trd, 2e-3)
+        err = worst_deviation(t, (dm, cm), (s["fin_dm"], s["fin_cm"]), trd, TONE_START)
         print("wake_err_mv = %.4f" % (err * 1e3))
     period = 1 / 32768.0
-    p = s["vdd"] * window_mean(t, -ivdd, 2e-3 - 16 * period, 2e-3) + s["iref_v"] * s["iref"]
+    p = s["vdd"] * window_mean(t, -ivdd, TONE_START - 16 * period, TONE_START) + s["iref_v"] * s["iref"]
     print("power_nw = %.3f" % (p * 1e9))
-    aout = sine_amplitude(t, outp - outn, 100.0, 2e-3, 12e-3)
-    ain = sine_amplitude(t, vin, 100.0, 2e-3, 12e-3)
-    print("gain_db = %.4f" % (20 * math.log10(aout / ain)))
-    m = (t >= 2e-3) & (t <= 12e-3)
+    print("out_dm_mv = %.4f" % (float(np.interp(TONE_START, t, dm)) * 1e3))
+    print("out_cm_v = %.5f" % float(np.interp(TONE_START, t, cm)))
+    print("ref_dm_mv = %.4f" % (s["fin_dm"] * 1e3))
+    print("ref_cm_v = %.5f" % s["fin_cm"])
+    return t, outp, outn, vin
+
+
+def bench_tran():
+    t, outp, outn, vin = bench_wake()
+    t0, t1 = FIT_WINDOW
+    aout = harmonic_amplitudes(t, outp - outn, 100.0, t0, t1)
+    ain = harmonic_amplitudes(t, vin, 100.0, t0, t1, count=1)[0]
+    print("gain_db = %.4f" % (20 * math.log10(aout[0] / ain)))
+    print("thd_pct = %.4f" % thd_percent(aout))
+    m = t >= TONE_START
     cm = (outp + outn)[m] / 2
     print("cm_excursion_mv = %.3f" % ((cm.max() - cm.min()) * 1e3))
 
@@ -378,8 +427,13 @@ def bench_otaeq(k=1, m_=2, p=3):
     print("vgp_minus_voutp_mv = %.4f" % (s.get("vgp_minus_voutp", float("nan")) * 1e3))
 
 
-BENCHES = {"otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab, "cmrr": bench_cmrr, "tran": bench_tran,
-           "startup": bench_startup, "pdown": bench_pdown}
+def bench_log_only():
+    """Benches whose deck prints its own figures: the post only refuses a fallback."""
+
+
+BENCHES = {"otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab,
+           "cmrr": bench_cmrr, "tran": bench_tran, "wake": bench_wake, "startup": bench_startup,
+           "pdown": bench_pdown, "pseudores": bench_log_only, "seq_smoke": bench_log_only}
 
 
 def main(argv):
@@ -390,6 +444,7 @@ def main(argv):
         sys.stderr.write("usage: measure.py {%s}\n" % "|".join(sorted(BENCHES)))
         return 2
     try:
+        check_solved()
         BENCHES[argv[1]]()
     except MeasureError as e:
         sys.stderr.write("measure %s: %s\n" % (argv[1], e))

@@ -6,10 +6,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/aegna_afe.spice
 .include $ROOT/netlist/aegna.spice
+.include $ROOT/benches/edges.inc
 .option gmin=1e-15 abstol=1e-15
-* reltol 1e-5: at the default the kit cells' flops let data through on a long time step across
-* a 10 ns clock edge and the sequencer miscounts (a solver artefact, design notes)
-.option reltol=1e-5
 
 Vdd vdd 0 {vdd}
 Iref iref 0 25n
@@ -18,7 +16,7 @@ Cref iref 0 2p
 Vcmi ecm 0 0.3
 Rsp ecm inp 100k
 Rsn ecm inn 100k
-Vclk clkd 0 pwl(0 0 1m 0 1.00001m {vdd})
+xclk clkd 0 bench_step t0=1m v1={vdd}
 Ven end 0 0
 Vrst rstd 0 {vdd}
 Rclk clkd clk 1k
@@ -31,6 +29,7 @@ Cready ready 0 20f
 
 .control
 set num_threads=1
+save i(vdd) v(outp) v(outn)
 tran 2u 2m
 let ivdd = i(vdd)
 wrdata pdown_wave.txt ivdd v(outp) v(outn)

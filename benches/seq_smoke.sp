@@ -1,6 +1,4 @@
-* seq_smoke: aegna_seq as kit transistors (sky130_fd_sc_hd cells), tt 1.0 V 27 C.
-* Run from the project root after the build step (build/netlist/aegna_seq.spice):
-*     ngspice -b benches/seq_smoke.sp
+* seq_smoke: aegna_seq alone as kit transistors (sky130_fd_sc_hd cells)
 * Prints
 *   ready_ms  en rising at 0.1 ms to ready at 50% vdd
 *   ready_edges, rst_edges  clock rising edges from en to ready and to
@@ -13,31 +11,21 @@
 * en high 0.1-1.45 ms; clk forced high from 2.0 ms.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/netlist/aegna_seq.spice
-
-.param vdd=1.0
-.temp 27
-* The kit cells carry no wiring or junction capacitance, so their internal
-* nodes are far faster than the 10 ns clock edge. At the default reltol
-* (1e-3) the solver steps across a clock edge in a few ns and the latches
-* of a flop pass data through both at once: the counter skipped codes
-* (0 -> 3, 7 -> 14) at tt, while reltol 1e-5 or a 2 ns step limit both
-* count right. reltol 1e-5 costs no extra run time here.
-.option reltol=1e-5
+.include $ROOT/benches/edges.inc
 .param tclk=30.517578125u
 
 * Supply of the sequencer alone; the bench sources have their own.
 Vdd vdd 0 {vdd}
 
-* Rail-to-rail sources, 10 ns edges, through 1 kOhm (benches.md).
+* Rail-to-rail sources, 10 ns edges, through 1 kOhm.
 * Clock: 44 pulses (to 1.35 ms), then held low; a step adds a held high at 2.0 ms.
-Vclkp clkp 0 PULSE(0 {vdd} 10u 10n 10n {tclk/2-10n} {tclk} 44)
-Vclkh clks clkp PWL(0 0 2.0m 0 2.00001m {vdd})
+xclkp clkp 0 bench_clock vhigh={vdd} period={tclk} delay=10u count=44
+xclkh clks clkp bench_step t0=2.0m v1={vdd}
 Rclk clks clk 1k noisy=0
-Ven ens 0 PWL(0 0 0.1m 0 0.10001m {vdd} 1.45m {vdd} 1.45001m 0)
+xenr enr 0 bench_step t0=0.1m v1={vdd}
+xenf ens enr bench_step t0=1.45m v1={-vdd}
 Ren ens en 1k noisy=0
-Vrst rsts 0 PWL(0 0 20u 0 20.01u {vdd})
+xrst rsts 0 bench_step t0=20u v1={vdd}
 Rrst rsts rst_n 1k noisy=0
 
 Xseq clk en rst_n pd pd_b rst_a rst_a_b ready vdd vss aegna_seq
@@ -93,7 +81,8 @@ if i_lo < 0
     if idle_clk1_na > idle_clk0_na
       let idle_na = idle_clk1_na
     end
-    print idle_clk0_na idle_clk1_na
+    print idle_clk0_na
+    print idle_clk1_na
     print idle_na
   end
 end

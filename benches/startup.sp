@@ -6,10 +6,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/aegna_afe.spice
 .include $ROOT/netlist/aegna.spice
+.include $ROOT/benches/edges.inc
 .option gmin=1e-15 abstol=1e-15
-* reltol 1e-5: at the default the kit cells' flops let data through on a long time step across
-* a 10 ns clock edge and the sequencer miscounts (a solver artefact, design notes)
-.option reltol=1e-5
 
 Vdd vdd 0 pwl(0 0 100u {vdd})
 Iref iref 0 25n
@@ -19,12 +17,12 @@ Vcmi ecm 0 0.3
 Rsp ecm inp 100k
 Rsn ecm inn 100k
 * clock and en follow the ramping supply (en tied high through 1 kOhm): the clock is a
-* 0/1 pulse with 10 ns edges scaled by the supply
-Vclkref clkref 0 pulse(0 1 0 10n 10n {0.5/32768-10n} {1/32768})
+* 0/1 clock with 10 ns edges scaled by the supply
+xclkref clkref 0 bench_clock vhigh=1
 Bclk clkd 0 v = v(vdd) * v(clkref)
 Rclk clkd clk 1k
 Ren vdd en 1k
-Vrst rstd 0 pwl(0 0 200u 0 200.01u {vdd})
+xrst rstd 0 bench_step t0=200u v1={vdd}
 Rrst rstd rst_n 1k
 CLp outp 0 2p
 CLn outn 0 2p
@@ -47,6 +45,7 @@ xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b vdd2 0 aegna_afe
 
 .control
 set num_threads=1
+save v(vdd2) v(outp2) v(outn2) v(ready) v(outp) v(outn)
 op
 let fdm = v(outp2) - v(outn2)
 let fcm = (v(outp2) + v(outn2)) / 2

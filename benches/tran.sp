@@ -1,21 +1,23 @@
 * tran: the whole channel, aegna, with its sequencer as kit-cell transistors
 * en rises at 0.1 ms; inputs at rest to 2 ms; a 5 mV (differential amplitude) 100 Hz tone
-* from 2 to 12 ms. Figures (benches/measure.py tran):
+* from 2 ms to the end, tstop (17 ms). Figures (benches/measure.py tran):
 *  wake_ms      en to ready (50 % of vdd)
 *  wake_err_mv  worst deviation of the differential and common-mode outputs, from ready to
 *               2 ms, from their final values: the READY operating point of an identical
 *               aegna_afe in the same deck (on its own supply, held in READY), R7
 *  power_nw     vdd * mean I(vdd) over the 16 clock periods before 2 ms, plus V(iref) * Iref
 *  gain_db      100 Hz amplitude of the differential output over the differential source,
-*               least-squares fitted over 2 to 12 ms
+*               least-squares fitted over 7 to 17 ms (one cycle after the first half-cycle)
+*  thd_pct      differential THD over the same cycle, harmonics 2 to 5
 *  cm_excursion_mv  peak-to-peak output common mode during the tone (R8)
+* With tstop = 2m the same deck runs the wake alone (benches/measure.py wake).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/aegna_afe.spice
 .include $ROOT/netlist/aegna.spice
+.include $ROOT/benches/edges.inc
 .option gmin=1e-15 abstol=1e-15
-* reltol 1e-5: at the default the kit cells' flops let data through on a long time step across
-* a 10 ns clock edge and the sequencer miscounts (a solver artefact, design notes)
-.option reltol=1e-5
+.param tstop=17m
+.csparam tstop_s={tstop}
 
 Vdd vdd 0 {vdd}
 Iref iref 0 25n
@@ -28,9 +30,9 @@ Vsn sn ecm dc 0 sin(0 -2.5m 100 2m 0 0)
 Rsp sp inp 100k
 Rsn sn inn 100k
 * clock, enable and sequencer reset: rail to rail, 10 ns edges, through 1 kOhm
-Vclk clkd 0 pulse(0 {vdd} 0 10n 10n {0.5/32768-10n} {1/32768})
-Ven end 0 pwl(0 0 100u 0 100.01u {vdd})
-Vrst rstd 0 pwl(0 0 20u 0 20.01u {vdd})
+xclk clkd 0 bench_clock vhigh={vdd}
+xen end 0 bench_step t0=100u v1={vdd}
+xrst rstd 0 bench_step t0=20u v1={vdd}
 Rclk clkd clk 1k
 Ren end en 1k
 Rrst rstd rst_n 1k
@@ -56,6 +58,9 @@ xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b vdd2 0 aegna_afe
 
 .control
 set num_threads=1
+save v(vdd) v(outp2) v(outn2) v(en) v(ready) v(outp) v(outn) i(vdd) v(sp) v(sn) v(iref)
+save v(xdut.xafe.gp) v(xdut.xafe.gn) v(xdut.xafe.xcore.xota.o1p) v(xdut.xafe.xcore.xota.o1n)
+save v(xdut.xafe.xcore.cmc) v(xdut.xafe.xcore.xcmfb.u) v(xdut.xafe.xcore.xota.ts)
 op
 let fdm = v(outp2) - v(outn2)
 let fcm = (v(outp2) + v(outn2)) / 2
@@ -64,7 +69,9 @@ echo "vdd $&vddv" > tran_scalars.txt
 echo "iref 25e-9" >> tran_scalars.txt
 echo "fin_dm $&fdm" >> tran_scalars.txt
 echo "fin_cm $&fcm" >> tran_scalars.txt
-tran 0.5u 12m
+* The 2 us step also caps the solver's step between clock edges, where only the
+* analog moves; the edges bring their own breakpoints.
+tran 2u $&tstop_s
 meas tran viref avg v(iref) from=1.5m to=2m
 echo "iref_v $&viref" >> tran_scalars.txt
 let vin = v(sp) - v(sn)

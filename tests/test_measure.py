@@ -1,14 +1,19 @@
 """Short tests of the bench measurements (benches/measure.py): signals with a
 known answer, worst-of picks in both orders, and inputs that must fail."""
+import contextlib
+import io
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import measure as m  # noqa: E402
 
 
@@ -74,10 +79,30 @@ class Margin(unittest.TestCase):
 
 
 class Time(unittest.TestCase):
-    def test_sine_amplitude_with_offset_and_drift(self):
-        t = np.sort(np.random.default_rng(1).uniform(0, 12e-3, 4000))
-        v = 0.25 * np.sin(2 * np.pi * 100 * t + 0.3) + 0.45 + 2.0 * t
-        self.assertAlmostEqual(m.sine_amplitude(t, v, 100.0, 2e-3, 12e-3), 0.25, delta=1e-4)
+    def test_harmonics_with_offset_and_drift(self):
+        t = np.sort(np.r_[0, np.random.default_rng(1).uniform(0, 17e-3, 6000), 17e-3])
+        w = 2 * np.pi * 100
+        v = 0.25 * np.sin(w * t + 0.3) + 0.0075 * np.sin(2 * w * t + 1.0) + 0.45 + 2.0 * t
+        a = m.harmonic_amplitudes(t, v, 100.0, 7e-3, 17e-3)
+        self.assertAlmostEqual(a[0], 0.25, delta=1e-4)
+        self.assertAlmostEqual(a[1], 0.0075, delta=1e-5)
+        self.assertLess(max(a[2:]), 1e-5)
+        self.assertAlmostEqual(m.thd_percent(a), 3.0, delta=0.01)
+
+    def test_thd_counts_each_harmonic_once(self):
+        # 3 % of 3rd and 4 % of 5th: 5 %; a harmonic read at the wrong index or twice fails
+        t = np.linspace(0, 17e-3, 8001)
+        w = 2 * np.pi * 100
+        v = np.sin(w * t) + 0.03 * np.sin(3 * w * t) - 0.04 * np.cos(5 * w * t)
+        a = m.harmonic_amplitudes(t, v, 100.0, 7e-3, 17e-3)
+        self.assertAlmostEqual(a[2], 0.03, delta=1e-5)
+        self.assertAlmostEqual(a[4], 0.04, delta=1e-5)
+        self.assertAlmostEqual(m.thd_percent(a), 5.0, delta=0.01)
+
+    def test_harmonics_need_the_whole_window(self):
+        t = np.linspace(0, 12e-3, 4001)
+        with self.assertRaises(m.MeasureError):
+            m.harmonic_amplitudes(t, np.sin(2 * np.pi * 100 * t), 100.0, 7e-3, 17e-3)
 
     def test_crossing_edges(self):
         t = np.linspace(0, 1, 1001)
@@ -126,6 +151,157 @@ class Files(unittest.TestCase):
             self.assertEqual(m.main(["measure.py", "nobench"]), 2)
         finally:
             os.chdir(cwd)
+
+
+def run_bench(folder, bench):
+    """measure.main in folder; returns (exit code, printed figures as a dict)."""
+    cwd = os.getcwd()
+    out = io.StringIO()
+    os.chdir(folder)
+    try:
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(io.StringIO()):
+            rc = m.main(["measure.py", bench])
+    finally:
+        os.chdir(cwd)
+    figures = {}
+    for line in out.getvalue().splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return rc, figures
+
+
+def copy_case(name, folder, as_name):
+    with open(os.path.join(CASES, name)) as f, open(os.path.join(folder, as_name), "w") as g:
+        g.write(f.read())
+
+
+class Fallback(unittest.TestCase):
+    """A run whose operating point fell back to the transient one gives no figure."""
+
+    def setUp(self):
+        self.d = tempfile.mkdtemp()
+        f = np.logspace(-3, 6, 361)
+        h = bandpass(f)
+        np.savetxt(os.path.join(self.d, "ac_h.txt"), np.column_stack([f, h.real, h.imag]))
+
+    def test_solved_log_passes(self):
+        # homotopies that failed and then completed are a solved operating point
+        m.check_solved(os.path.join(CASES, "run_solved.log"))
+        copy_case("run_solved.log", self.d, "run.log")
+        rc, fig = run_bench(self.d, "ac")
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig["gain_db"], 40.0, delta=0.01)
+
+    def test_fallback_log_refused(self):
+        with self.assertRaises(m.MeasureError):
+            m.check_solved(os.path.join(CASES, "run_fallback.log"))
+        copy_case("run_fallback.log", self.d, "run.log")
+        for bench in ("ac", "pseudores"):
+            rc, fig = run_bench(self.d, bench)
+            self.assertEqual(rc, 1)
+            self.assertEqual(fig, {})
+
+    def test_missing_log_refused(self):
+        rc, fig = run_bench(self.d, "ac")
+        self.assertEqual(rc, 1)
+        self.assertEqual(fig, {})
+
+    def test_forced_fallback_in_ngspice(self):
+        # the case deck starves ngspice's homotopies; without its option line it solves
+        deck = open(os.path.join(CASES, "op_fallback.sp")).read()
+        solved = "".join(ln for ln in deck.splitlines(True) if not ln.startswith(".option"))
+        for text, falls_back in ((deck, True), (solved, False)):
+            d = tempfile.mkdtemp()
+            open(os.path.join(d, "deck.sp"), "w").write(text)
+            with open(os.path.join(d, "run.log"), "w") as log:
+                subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log,
+                               stderr=subprocess.STDOUT, check=True, timeout=120)
+            self.assertIn("vb = 2.61", open(os.path.join(d, "run.log")).read())
+            if falls_back:
+                with self.assertRaises(m.MeasureError):
+                    m.check_solved(os.path.join(d, "run.log"))
+                self.assertEqual(run_bench(d, "pseudores")[0], 1)
+            else:
+                m.check_solved(os.path.join(d, "run.log"))
+                self.assertEqual(run_bench(d, "pseudores")[0], 0)
+
+
+def tran_case(folder, dm_dev=3e-3, cm_dev=5e-3, tstop=17e-3, thd=0.02):
+    """Synthetic tran data: en at 0.1 ms, ready at 0.75 ms, final values dm 1 mV and
+    cm 0.45 V, one deviation of dm and one of cm after ready, 500 nA from vdd, then a
+    2.5 mV tone from 2 ms amplified 100 times with a 2nd harmonic of thd."""
+    t = np.linspace(0, tstop, int(tstop / 0.5e-6) + 1)
+    en = np.where(t >= 0.1e-3, 1.0, 0.0)
+    ready = np.where(t >= 0.75e-3, 1.0, 0.0)
+    dm = np.full_like(t, 1e-3)
+    cm = np.full_like(t, 0.45)
+    dm[np.abs(t - 1.0e-3) < 1e-9] += dm_dev
+    cm[np.abs(t - 1.5e-3) < 1e-9] -= cm_dev
+    dm[t < 0.75e-3] = 0.3                      # before ready: not judged
+    w = 2 * np.pi * 100
+    tone = np.where(t >= 2e-3, np.sin(w * (t - 2e-3)), 0.0)
+    vin = 5e-3 * tone
+    harm = np.where(t >= 2e-3, np.sin(2 * w * (t - 2e-3)), 0.0)
+    dm = dm + 100 * vin + thd * 0.5 * harm
+    cm = cm + np.where(t >= 2e-3, 0.02 * tone ** 2, 0.0)
+    ivdd = np.full_like(t, -500e-9)
+    cols = []
+    for v in (en, ready, cm + dm / 2, cm - dm / 2, ivdd, vin):
+        cols += [t, v]
+    np.savetxt(os.path.join(folder, "tran_wave.txt"), np.column_stack(cols))
+    with open(os.path.join(folder, "tran_scalars.txt"), "w") as f:
+        f.write("vdd 1.0\niref 25e-9\niref_v 0.4\nfin_dm 1e-3\nfin_cm 0.45\n")
+    copy_case("run_solved.log", folder, "run.log")
+
+
+class Tran(unittest.TestCase):
+    def setUp(self):
+        self.d = tempfile.mkdtemp()
+
+    def test_known_answers(self):
+        tran_case(self.d)
+        rc, fig = run_bench(self.d, "tran")
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig["wake_ms"], 0.65, delta=0.001)
+        self.assertAlmostEqual(fig["wake_err_mv"], 5.0, delta=0.01)
+        self.assertAlmostEqual(fig["power_nw"], 500 + 0.4 * 25, delta=0.01)
+        self.assertAlmostEqual(fig["gain_db"], 40.0, delta=0.005)
+        self.assertAlmostEqual(fig["thd_pct"], 2.0, delta=0.01)
+        self.assertAlmostEqual(fig["cm_excursion_mv"], 20.0, delta=0.01)
+        self.assertAlmostEqual(fig["out_dm_mv"], 1.0, delta=0.001)     # outp above outn
+        self.assertAlmostEqual(fig["ref_dm_mv"], 1.0, delta=0.001)
+        self.assertAlmostEqual(fig["out_cm_v"], 0.45, delta=1e-5)
+
+    def test_worst_of_dm_and_cm_both_orders(self):
+        tran_case(self.d, dm_dev=5e-3, cm_dev=3e-3)
+        self.assertAlmostEqual(run_bench(self.d, "wake")[1]["wake_err_mv"], 5.0, delta=0.01)
+        tran_case(self.d, dm_dev=3e-3, cm_dev=5e-3)
+        self.assertAlmostEqual(run_bench(self.d, "wake")[1]["wake_err_mv"], 5.0, delta=0.01)
+
+    def test_wake_run_to_2ms(self):
+        tran_case(self.d, tstop=2e-3)
+        rc, fig = run_bench(self.d, "wake")
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig["wake_ms"], 0.65, delta=0.001)
+        self.assertNotIn("gain_db", fig)
+        self.assertEqual(run_bench(self.d, "tran")[0], 1)   # no whole cycle of the tone
+
+    def test_run_cut_short_fails(self):
+        tran_case(self.d, tstop=1.5e-3)
+        self.assertEqual(run_bench(self.d, "wake")[0], 1)
+
+    def test_garbled_inputs_fail(self):
+        tran_case(self.d)
+        copy_case("tran_scalars_garbled.txt", self.d, "tran_scalars.txt")
+        self.assertEqual(run_bench(self.d, "tran")[0], 1)
+        tran_case(self.d)
+        with open(os.path.join(self.d, "tran_scalars.txt"), "w") as f:
+            f.write("vdd 1.0\niref 25e-9\niref_v 0.4\nfin_dm 1e-3\n")     # fin_cm missing
+        self.assertEqual(run_bench(self.d, "tran")[0], 1)
+        tran_case(self.d)
+        d = np.loadtxt(os.path.join(self.d, "tran_wave.txt"))
+        np.savetxt(os.path.join(self.d, "tran_wave.txt"), d[:, :10])      # five vectors
+        self.assertEqual(run_bench(self.d, "tran")[0], 1)
 
 
 if __name__ == "__main__":

@@ -43,7 +43,10 @@ of this commit (2026-12-24; the run that CI repeats), simulated from the schemat
 layout is extracted yet). Corners: tt (1.0 V, 27 C),
 ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C). Only SIGNOFF PASS is signed off;
 this circuit is not: the run ends SIGNOFF OPEN once the pending list holds its open
-rows (the list is in signoff/pending, with each reason).
+rows (the list is in signoff/pending, with each reason). The figures marked * come
+instead from `signoff sim` runs of the whole-circuit benches (tran, startup at each
+corner, pdown at tt) after those benches moved to the default reltol and the tone's
+gain was fitted over its settled cycle; the full run was not repeated after that change.
 
 | row (limit) | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|
@@ -51,22 +54,23 @@ rows (the list is in signoff/pending, with each reason).
 | f_high, Hz (>= 2000) | 2834 | 2377 | 4288 | schematic | met |
 | noise, uVrms 1 Hz-1 kHz (<= 12) | 10.67 | 10.24 | 12.92 | schematic | pending at ff_hot |
 | cmrr at 50 Hz, dB (>= 50, worst of 30 samples at tt) | 69.4 | | | schematic | met |
-| power, nW (<= 650, tt) | 611.3 | | | schematic | met |
-| power-down current, nA (<= 20, tt) | 0.60 | | | schematic | met |
-| wake, ms (<= 1) | 0.663 | 0.663 | 0.663 | schematic | met |
-| wake_settled, mV (<= 10) | 151.7 | 86.0 | 0.006 | schematic | pending (bench reference, see pending) |
-| function_tt, dB (39.5 to 40.5) | 39.58 | | | schematic | met |
-| function, dB (39.5 to 40.5) | 39.58 | 39.70 | 38.01 | schematic | pending at ff_hot |
+| power, nW (<= 650, tt) | 611.4 * | | | schematic | met |
+| power-down current, nA (<= 20, tt) | 0.60 * | | | schematic | met |
+| wake, ms (<= 1) | 0.663 * | 0.663 * | 0.663 * | schematic | met |
+| wake_settled, mV (<= 10) | 0.205 * | 0.332 * | 0.006 * | schematic | met |
+| function_tt, dB (39.5 to 40.5) | 39.42 * | | | schematic | pending |
+| function, dB (39.5 to 40.5) | 39.42 * | 39.63 * | 37.86 * | schematic | pending at tt and ff_hot |
 | dm_stability, deg (>= 45) | 95.4 | 95.5 | 93.5 | schematic | met |
 | cm_stability, deg (>= 45) | 75.2 | 77.3 | 71.3 | schematic | met |
 | reset_stability, deg (>= 45) | 48.3 | 53.6 | 44.4 | schematic | pending at ff_hot |
-| startup, mV (<= 10) | 149.9 | 25.1 | 0.006 | schematic | pending (bench reference, see pending) |
+| startup, mV (<= 10) | 0.012 * | 0.633 * | 0.006 * | schematic | met |
 | gm_ratio (6.3 to 7.7, tt) | 6.45 | | | schematic | met |
 | ff_zero (0.75 to 1.33, tt) | 0.974 | | | schematic | met |
 | model_fh, seq_bench, seq_reset, flow_* | not built | | | | pending |
 | noise_stretch, uVrms (<= 6, tt; stretch) | 10.67 | | | schematic | missed (stretch) |
 | f_low, Hz (<= 0.5; stretch) | 0.019 | 0.0013 | 49.6 | schematic | missed at ff_hot (stretch) |
 | pseudo_shift, mV (<= 10; project's own row) | not measured | | | schematic | pending |
+| thd, % (<= 1; project's own row) | 4.64 * | 2.61 * | 4.42 * | schematic | pending |
 
 The technique at tt (otaeq): Gm1/gma1 = 6.45, Gmf/((1 + CL/Cc) Gm1) = 0.974,
 n = 8.2, Cc = 2.59 pF, CL = 2.24 pF, GBW = 311 kHz, second pole 231 kHz against the
@@ -89,7 +93,23 @@ SIGNOFF PASS means signed off.
 
       bash .ci/run
 
-While designing: `make sim BENCH=ac CORNER=tt` runs one bench at one corner.
+While designing: `make sim BENCH=ac CORNER=tt` runs one bench at one corner;
+`make sim BENCH=seq_smoke CORNER=ff_hot` runs the sequencer alone and prints its clock
+counts (ready_edges 22, rst_edges 18).
+
+Outside CI, two studies write a table of every figure of every run, failed runs with
+their reason, into build/:
+
+- the block benches (otaeq, pseudores, ac, stab, seq_smoke) at the process crossings
+  sf 0.9 V 0 C, fs 0.9 V 70 C, ff 0.9 V 70 C, ss 0.9 V 0 C with low passives and
+  ff 1.1 V 70 C with high passives (benches/crossings.toml), into build/crossings:
+
+      make crossings
+
+- the wake (the tran deck stopped at 2 ms) on 10 fixed-seed mismatch samples at tt
+  (benches/mismatch.toml), into build/mismatch:
+
+      make mismatch
 
 ## Where things are
 

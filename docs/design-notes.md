@@ -136,7 +136,53 @@ project's benches. Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot
 14. **Sequencer miscount in ngspice (found by the sequencer's smoke bench).** At the
     default reltol the kit cells' flops let data through on a long time step across a
     10 ns clock edge (0 to 3, 7 to 14); with reltol 1e-5 the count is right. The
-    transient benches that hold the sequencer (tran, pdown, startup) set it. The full
-    run of commit c19b3d6 was made before this: its wake (1.15 ms) and its output drop
-    after ready at ff_hot came from it; the startup bench at ff_hot went from 428 mV
-    to 0.006 mV.
+    transient benches that hold the sequencer (tran, pdown, startup) set it until
+    the cure of item 16. The full run of commit c19b3d6 was made before this: its wake (1.15 ms) and
+    its output drop after ready at ff_hot came from it; the startup bench at ff_hot went
+    from 428 mV to 0.006 mV.
+15. **reltol 1e-5 cost the wake reference its operating point (R14).** Symptom:
+    wake_settled 152 mV at tt and startup 150 mV over a channel that sits still. Cause:
+    at reltol 1e-5 the reference channel's operating point failed every homotopy and
+    ngspice took its transient operating point, where the TOhm nodes do not settle
+    (output common mode 0.305 V against 0.4556 V). Fix: the benches run at the default
+    reltol and the miscount is cured where it arises (item 16). The reference is now
+    solved by true gmin stepping with no fallback: fin_cm 0.45556 V, wake_err_mv
+    0.205 mV at tt (tran at tt, ss_cold, ff_hot).
+16. **Where the flops miscount.** The kit cells carry no wiring or junction
+    capacitance, so a flop's internal charges lie under ngspice's chgtol (1e-14 C) and
+    the step control cannot see a flop switch; a long step through a switching flop
+    passes data through both latches. Runs of seq_smoke at the default reltol, with the
+    counter read at every edge:
+    - plain 10 ns edges: rst_edges 20 for 18 at tt;
+    - edges as a repeating PWL source with 1 ns corners: right at tt and ss_cold, but
+      at ff_hot the source lost its corners on one edge, the solver took a 2.7 ns step
+      and the counter went from 3 to 5;
+    - edges as ten 1 ns pulse pieces in series (every corner kept, at most 0.52 ns a
+      step through any edge of a 17 ms tran): right at tt, ss_cold, ff_hot and four
+      crossings, but at sf 0.9 V 0 C the counter went from 4 to 21 and from 4 to 13.
+      There the flops switch 30 to 40 ns after the edge, on steps of 8 to 10 ns. The
+      same run at reltol 1e-5 counted right;
+    - chgtol 1e-16 alone with plain edges: right at sf 0.9 V 0 C, eleven jumps at
+      ff_hot (the step through the edge is still 2.4 ns).
+    Fix: both, in benches/edges.inc (1 ns pieces and chgtol 1e-15), which every deck
+    that holds the sequencer includes: right at the three corners and at every
+    crossing. No global step limit is set; the tran's 2 us output step is the only
+    cap between edges.
+17. **A figure read from a fallen-back operating point.** Symptom: at sf 0.9 V 0 C
+    the ac bench printed gain and band edges from an operating point that ngspice had
+    reached only through its transient fallback (R14). Fix: every bench's post
+    (benches/measure.py) reads the run's log first and gives no figure, exit 1, when it
+    says "source stepping failed" or "Transient op started"; pseudores and seq_smoke
+    have a post for this alone. The test suite forces a fallback in a small ngspice run
+    (tests/cases/op_fallback.sp) and checks that it is refused. First catches: ac and
+    stab at sf 0.9 V 0 C (make crossings).
+18. **The tone's gain was read over its first cycle (R15).** The gain of the 100 Hz
+    tone is now fitted over one whole cycle after its first half-cycle (7 to 17 ms),
+    with harmonics 2 to 5 in the same fit for thd_pct. At tt: 39.42 dB (39.58 dB over
+    the first cycle in the previous bench), THD 4.6 %, common-mode excursion 117 mV:
+    function_tt is no longer met. The tran bench takes 12.5 min (tt) to 15 min
+    (ss_cold) a corner, against about 5 min for the 12 ms bench at reltol 1e-3.
+19. **pseudores stops on an ngspice error.** Its noise expression names a device
+    xm6 that the input network's netlist does not hold, so the run is void at every
+    corner and crossing ("RHS ... invalid"); pseudo_shift is not measured. The deck
+    belongs to the input network's designer.
