@@ -5,8 +5,8 @@
 #   make main                    the whole channel at typical (tran bench, tt)
 #   make signoff                 signoff run on every configuration in signoff/
 #   make test                    the project's own tests (measurements, scripts, RTL bench)
-#   make crossings               block benches at the process crossings, into build/crossings (outside CI)
-#   make mismatch                the wake on 10 mismatch samples at tt, into build/mismatch (outside CI)
+#   make crossings [JOBS=2]      block benches at the process crossings, into build/crossings (outside CI)
+#   make mismatch [JOBS=2]       the wake on 10 mismatch samples at tt, into build/mismatch (outside CI)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3

@@ -22,16 +22,14 @@ def read_run(folder):
     for log in ("run.log", "post.log"):
         path = os.path.join(folder, log)
         if not os.path.exists(path):
-            failures.append("no %s (the run did not finish)" % log)
+            failures.append("no %s (the run stopped before it)" % log)
             continue
         for line in open(path, errors="replace").read().splitlines():
             m = FIGURE.match(line)
             if m:
                 figures[m.group(1)] = float(m.group(2))
-            elif log == "run.log" and line.startswith("Error"):
-                failures.append(line.strip())
-            elif log == "post.log" and line.strip():
-                failures.append(line.strip())
+            elif (log == "run.log" and line.startswith("Error")) or (log == "post.log" and line.strip()):
+                failures.append(line.strip()[:200])
     # a run that failed gives no figure, as in signoff
     return ({} if failures else figures), failures
 

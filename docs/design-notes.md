@@ -180,9 +180,20 @@ project's benches. Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot
     tone is now fitted over one whole cycle after its first half-cycle (7 to 17 ms),
     with harmonics 2 to 5 in the same fit for thd_pct. At tt: 39.42 dB (39.58 dB over
     the first cycle in the previous bench), THD 4.6 %, common-mode excursion 117 mV:
-    function_tt is no longer met. The tran bench takes 12.5 min (tt) to 15 min
-    (ss_cold) a corner, against about 5 min for the 12 ms bench at reltol 1e-3.
+    function_tt is no longer met. The tran bench takes 12.5 min (tt and ss_cold) and
+    13.2 min (ff_hot) a corner, against about 5 min for the 12 ms bench at reltol 1e-3.
 19. **pseudores stops on an ngspice error.** Its noise expression names a device
     xm6 that the input network's netlist does not hold, so the run is void at every
     corner and crossing ("RHS ... invalid"); pseudo_shift is not measured. The deck
     belongs to the input network's designer.
+20. **The wake reference does not hold on mismatch samples.** Symptom: make mismatch
+    (the wake on 10 samples at tt) read wake_err_mv from 1.5 to 42 mV, 6 samples over
+    10 mV, while each channel sat still after ready. Cause: the reference aegna_afe is
+    another instance in the deck and draws its own mismatch, so its READY operating
+    point differs from the channel's (output common mode 0.415 to 0.467 V against 0.416
+    to 0.475 V in the channels; sample 2: 0.458 V against 0.416 V). The figure is the
+    difference of two channels, not a settling error. Not fixed: on mismatch samples
+    the final values must come from the channel's own devices, not from a second
+    instance. The output offsets, for the record: differential
+    output at 2 ms from -2.2 to 1.3 mV, the reference's from -2.8 to 4.1 mV; power
+    from 513 to 765 nW (611 nW without mismatch).
