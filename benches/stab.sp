@@ -32,11 +32,11 @@ Rrab rabd rst_a_b 1k
 CLp outp 0 2p
 CLn outn 0 2p
 
-xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcmb vps vdd 0 aegna_bias
+xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcmb vps_nc vdd 0 aegna_bias
 xcore gpc gnc outp outn vcmc vbp vbpc vbnc vbcm pd pd_b vdd 0 aegna_core
-xinp inp gpn outp vps rst_a rst_a_b vdd 0 aegna_input
-xinn inn gnn outn vps rst_a rst_a_b vdd 0 aegna_input
-xwires gpn gnn outp outn vbp vbpc vbnc vbcm vcmb vps pd pd_b rst_a rst_a_b 0 aegna_afe_wires
+xinp inp gpn outp vcmb vbn rst_a rst_a_b vdd 0 aegna_input
+xinn inn gnn outn vcmb vbn rst_a rst_a_b vdd 0 aegna_input
+xwires gpn gnn outp outn vbp vbpc vbn vbnc vbcm vcmb pd pd_b rst_a rst_a_b 0 aegna_afe_wires
 Vxp gpc gpn dc 0 ac 0
 Vxn gnc gnn dc 0 ac 0
 Vxc vcmc vcmb dc 0 ac 0

@@ -4,19 +4,21 @@
 * drawn block's extracted netlist can replace the estimate.
 * Ports: electrodes inp/inn, reference iref, outputs outp/outn, the sequencer's
 * pd/pd_b (power-down) and rst_a/rst_a_b (reset of the input networks), supplies.
+* The bias block's vps output is no longer used (the input networks bias their own
+* pseudo-resistor gates from vbn); it is left on its own net until the bias drops it.
 
 .subckt aegna_afe inp inn iref outp outn pd pd_b rst_a rst_a_b vdd vss
-xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vps vdd vss aegna_bias
+xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vps_nc vdd vss aegna_bias
 xcore gp gn outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd vss aegna_core
 * inp drives gp, whose feedback goes to outp: the channel is inverting, |gain| = Cin/Cf
-xinp inp gp outp vps rst_a rst_a_b vdd vss aegna_input
-xinn inn gn outn vps rst_a rst_a_b vdd vss aegna_input
-xwires gp gn outp outn vbp vbpc vbnc vbcm vcm vps pd pd_b rst_a rst_a_b vss aegna_afe_wires
+xinp inp gp outp vcm vbn rst_a rst_a_b vdd vss aegna_input
+xinn inn gn outn vcm vbn rst_a rst_a_b vdd vss aegna_input
+xwires gp gn outp outn vbp vbpc vbn vbnc vbcm vcm pd pd_b rst_a rst_a_b vss aegna_afe_wires
 .ends aegna_afe
 
 * Estimated wire loads (to vss), from the planned floorplan: inputs sit beside the core,
 * bias lines run across the core, control lines run from the sequencer (about 100 um).
-.subckt aegna_afe_wires gp gn outp outn vbp vbpc vbnc vbcm vcm vps pd pd_b rst_a rst_a_b vss
+.subckt aegna_afe_wires gp gn outp outn vbp vbpc vbn vbnc vbcm vcm pd pd_b rst_a rst_a_b vss
 cw_gp gp vss 15f
 cw_gn gn vss 15f
 cw_outp outp vss 25f
@@ -26,7 +28,7 @@ cw_vbpc vbpc vss 20f
 cw_vbnc vbnc vss 20f
 cw_vbcm vbcm vss 10f
 cw_vcm vcm vss 10f
-cw_vps vps vss 20f
+cw_vbn vbn vss 20f
 cw_pd pd vss 20f
 cw_pd_b pd_b vss 20f
 cw_rst_a rst_a vss 20f
