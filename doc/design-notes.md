@@ -192,8 +192,56 @@ project's benches. Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot
     another instance in the deck and draws its own mismatch, so its READY operating
     point differs from the channel's (output common mode 0.415 to 0.467 V against 0.416
     to 0.475 V in the channels; sample 2: 0.458 V against 0.416 V). The figure is the
-    difference of two channels, not a settling error. Not fixed: on mismatch samples
-    the final values must come from the channel's own devices, not from a second
-    instance. The output offsets, for the record: differential
+    difference of two channels, not a settling error. Fix: the mismatch study runs its
+    own deck (wake_self) with the tran's stimulus, in which aegna's two blocks are linked
+    through 1 Ohm; for one operating point before the transient the links open and bench
+    sources hold the front end in READY, so the final values come from the same sample.
+    Two samples at tt then read 1.1 and 5.1 mV, with the output common mode at 2 ms
+    within 0.5 mV of its READY value. The offsets of the first run, for the record: differential
     output at 2 ms from -2.2 to 1.3 mV, the reference's from -2.8 to 4.1 mV; power
     from 513 to 765 nW (611 nW without mismatch).
+
+## Input network, second circuit (aegna_input)
+
+The input network was redrawn for R16, R17, R21 and R22: a replica loop sets the
+pseudo-resistor's gate, the gate node floats on a capacitor from the mid node and is
+pre-set while the reset is closed, and the reset switch is a T with its middle node on
+vcm. Figures are pseudores unless named, at tt, ss_cold, ff_hot and the five crossings.
+
+21. **Scratch decks without the kit's start-up file.** A four-finger nfet stopped a
+    scratch run ("Pclm not positive"). Cause: signoff runs ngspice with
+    `ngbehavior=hsa`, plain ngspice does not. Fix: the same setting in scratch runs
+    (as item 0 of the first circuit's kit facts).
+22. **Replica at the pair's own current density.** A replica of M1 at its own W/L
+    carries pA, so its nodes settle in milliseconds. Fix: the replica is two lvt 2/0.5
+    devices; the short device's lower threshold adds about 13x to the W/L ratio, so it
+    runs at 72 pA (about 5000:1 against M1) and settles in tens of us.
+23. **lvt mirror in the drive.** The drive output vr stuck at vdd at ff and fs, because
+    an lvt pfet mirror conducts with no gate drive at 70 C (first DC runs at the five
+    corners). Fix: standard-Vt pfets in the drive's mirrors.
+24. **Replica referred to o.** vr followed o's swing down to about 0 V, the pre-set
+    switch conducted and the gate was pumped about 20 mV a cycle (gshift at tt). Fix:
+    the replica's source on vcm, its current returned to vcm by MPI.
+25. **vcm loaded by that return.** 16 to 23 pA at ff_hot from the mirror's drain
+    voltage difference. Fix: the cascode MNC (gate on vcm) and half the replica
+    current: at most 5 pA.
+26. **Shift of g at 70 C: 16 mV.** The pre-set switch's junctions pull the floating
+    gate toward the quiet vr near the peaks of a full-scale swing, and the pair
+    rectifies. A bootstrapped two-device switch did not help (the junctions clamp at
+    large signal). Fix: CG (200 fF, vgp to m) and CA, CB (98 fF): 2.2 mV at ff_hot.
+27. **Operating point of the floating gate.** At abstol 1e-18 the operating point fell
+    back to the transient one; at 1e-15 with a node set the gate sat up to 0.1 V off.
+    Fix: the bench takes the operating point at 1e-15 and checks that the gate equals
+    vr, and runs its transients at 1e-18.
+28. **The cycle-average measure was +-30 fA noisy.** Fix: a charge meter on g and a
+    Newton search on (offset of g, m, gate) for the periodic balance, 6 to 10 s a corner.
+29. **A DC sweep of o fell back to the transient operating point at ss_cold.** Fix:
+    the open switch's current is taken from a balanced 100 Hz transient.
+30. **The power-down detector locked the channel at ff_hot.** pdn stayed high, vr was
+    held at 0 and vcm settled at 0.35 V (scratch wake run). Fix: MDT a full copy of the
+    bias block's 1/8 diode, MPU two devices in series.
+31. **Release dumped MS2's charge into vcm.** -94 mV at ss_cold, about 1 ms to recover
+    (scratch wake run). Fix: MSD, a half-size dummy on t with the complementary gate.
+32. **Concurrent `signoff sim` runs of one configuration overwrite each other's
+    folders.** Crossing results were corrupt until rerun one at a time; runs that must
+    go side by side take their own `--out`.
