@@ -211,7 +211,7 @@ vcm. Figures are pseudores unless named, at tt, ss_cold, ff_hot and the five cro
 21. **Scratch decks without the kit's start-up file.** A four-finger nfet stopped a
     scratch run ("Pclm not positive"). Cause: signoff runs ngspice with
     `ngbehavior=hsa`, plain ngspice does not. Fix: the same setting in scratch runs
-    (as item 0 of the first circuit's kit facts).
+    (the first of the kit facts above).
 22. **Replica at the pair's own current density.** A replica of M1 at its own W/L
     carries pA, so its nodes settle in milliseconds. Fix: the replica is two lvt 2/0.5
     devices; the short device's lower threshold adds about 13x to the W/L ratio, so it
