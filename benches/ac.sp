@@ -6,7 +6,7 @@
 .include $ROOT/netlist/aegna_afe.spice
 * gmin at 1e-15 S: the default 1e-12 S beside each junction would swamp the TOhm
 * pseudo-resistors (R5); abstol at 1 fA so that pA-level branches are solved.
-.option gmin=1e-15 abstol=1e-15
+.option gmin=1e-15 abstol=1e-15 itl1=1000 rshunt=1e17
 
 Vdd vdd 0 {vdd}
 * reference: 25 nA sunk from the iref pin, shunted by 1 GOhm and 2 pF

@@ -345,12 +345,18 @@ def worst_headroom(rows, min_current=1e-12):
 
 def bench_otaeq(k=1, m_=2, p=3):
     s = read_scalars("otaeq_scalars.txt")
-    need = ("gma1", "gm11", "gma4", "gmc10", "cga4", "cgc10", "n", "gm1", "gmf", "ctot", "cc")
+    need = ("gma1", "gm11", "gma4", "gmc10", "cga4", "cgc10", "n", "gm1", "gmf", "ctot", "cc",
+            "vra4", "a0", "a3k")
     for key in need:
         if key not in s:
             raise MeasureError("otaeq_scalars.txt lacks %s" % key)
     if s["gma1"] <= 0 or s["cc"] <= 0 or s["ctot"] <= s["cc"]:
         raise MeasureError("non-physical gma1, Cc or CL")
+    if s["a0"] <= 0 or s["a3k"] <= 0:
+        raise MeasureError("non-physical open-loop gain")
+    rows = read_op_table("otaeq_op.txt")
+    if "ota.xma4" not in rows or rows["ota.xma4"][0] <= 0:
+        raise MeasureError("otaeq_op.txt lacks the folding diode ota.xma4")
     cl = s["ctot"] - s["cc"]
     gm1, gmf, gm2 = s["gm1"], s["gmf"], s["gm11"]
     print("gm_ratio = %.4f" % (gm1 / s["gma1"]))
@@ -359,20 +365,24 @@ def bench_otaeq(k=1, m_=2, p=3):
     print("cc_pf = %.4f" % (s["cc"] * 1e12))
     print("cl_pf = %.4f" % (cl * 1e12))
     print("gbw_hz = %.6g" % (gm1 / (2 * math.pi * s["cc"])))
+    print("gbw_ol_hz = %.6g" % (s["a3k"] * 3e3))
+    print("a0_db = %.3f" % (20 * math.log10(s["a0"])))
     print("fp2_hz = %.6g" % (gm2 / (2 * math.pi * cl)))
     if gmf > gm1:
         print("fz_hz = %.6g" % (gm1 * gm2 / (2 * math.pi * (gmf - gm1) * s["cc"])))
-    print("fp3_hz = %.6g" % (s["gma4"] / ((1 + k + m_) * s["cga4"]) / (2 * math.pi)))
+    # the folding mirror's source degeneration: gm R = gm V(R) / I
+    degen = s["gma4"] * abs(s["vra4"]) / rows["ota.xma4"][0]
+    print("degen_gmr = %.3f" % degen)
+    print("fp3_hz = %.6g" % (s["gma4"] / ((1 + degen) * (1 + k + m_) * s["cga4"]) / (2 * math.pi)))
     print("fp4_hz = %.6g" % (s["gmc10"] / ((1 + p + s["n"]) * s["cgc10"]) / (2 * math.pi)))
-    rows = read_op_table("otaeq_op.txt")
     dev, hr = worst_headroom(rows)
     print("headroom_mv = %.2f" % (hr * 1e3))
     print("headroom_worst_%s_mv = %.2f" % (dev.replace(".", "_"), hr * 1e3))
     for tail in ("ota.xm0", "ota.xm0b"):
         if tail in rows:
             print("tail_%s_vds_mv = %.2f" % (tail[4:], rows[tail][1] * 1e3))
-    for name in ("ota.xm0", "ota.xm0b", "ota.xma1", "ota.xmc1", "ota.xmb1", "ota.xmc10",
-                 "ota.xm10", "ota.xmf1", "ota.xm13", "ota.xm11", "cmfb.xmt1"):
+    for name in ("ota.xm0", "ota.xm0b", "ota.xm0f", "ota.xma1", "ota.xmc1", "ota.xmb1", "ota.xmc10",
+                 "ota.xm10", "ota.xmf1", "ota.xmib1", "ota.xm13", "ota.xm11", "cmfb.xmt"):
         if name in rows:
             print("i_%s_na = %.3f" % (name.replace(".", "_"), rows[name][0] * 1e9))
     print("vgp_minus_voutp_mv = %.4f" % (s.get("vgp_minus_voutp", float("nan")) * 1e3))

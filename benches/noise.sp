@@ -7,7 +7,7 @@
 * Prints each block's and the largest devices' shares (R3) through benches/measure.py.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/aegna_afe.spice
-.option gmin=1e-15 abstol=1e-15
+.option gmin=1e-15 abstol=1e-15 itl1=1000 rshunt=1e17
 
 Vdd vdd 0 {vdd}
 Iref iref 0 25n

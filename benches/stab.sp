@@ -12,7 +12,7 @@
 * electrodes and with a 100 Ohm (low-impedance) electrode.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/aegna_afe.spice
-.option gmin=1e-15 abstol=1e-15
+.option gmin=1e-15 abstol=1e-15 itl1=1000 rshunt=1e17
 
 Vdd vdd 0 {vdd}
 Iref iref 0 25n
@@ -32,7 +32,8 @@ Rrab rabd rst_a_b 1k
 CLp outp 0 2p
 CLn outn 0 2p
 
-xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcmb vps vdd 0 aegna_bias
+xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcmb vdd 0 aegna_bias
+xvps vbn vps pd_b vdd 0 aegna_vps
 xcore gpc gnc outp outn vcmc vbp vbpc vbnc vbcm pd pd_b vdd 0 aegna_core
 xinp inp gpn outp vps rst_a rst_a_b vdd 0 aegna_input
 xinn inn gnn outn vps rst_a rst_a_b vdd 0 aegna_input

@@ -6,13 +6,23 @@
 * pd/pd_b (power-down) and rst_a/rst_a_b (reset of the input networks), supplies.
 
 .subckt aegna_afe inp inn iref outp outn pd pd_b rst_a rst_a_b vdd vss
-xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vps vdd vss aegna_bias
+xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vdd vss aegna_bias
+xvps vbn vps pd_b vdd vss aegna_vps
 xcore gp gn outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd vss aegna_core
 * inp drives gp, whose feedback goes to outp: the channel is inverting, |gain| = Cin/Cf
 xinp inp gp outp vps rst_a rst_a_b vdd vss aegna_input
 xinn inn gn outn vps rst_a rst_a_b vdd vss aegna_input
 xwires gp gn outp outn vbp vbpc vbnc vbcm vcm vps pd pd_b rst_a rst_a_b vss aegna_afe_wires
 .ends aegna_afe
+
+* Gate line of the level shifters in this clone's aegna_input, which the new input network
+* (driven from vbn and vcm) replaces: the branch aegna_bias carried before, kept here
+* so that the channel runs until that network is merged, then deleted with it.
+.subckt aegna_vps vbn vps pd_b vdd vss
+xmn5 vps vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xmps vps vps vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xmcps vps pd_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+.ends aegna_vps
 
 * Estimated wire loads (to vss), from the planned floorplan: inputs sit beside the core,
 * bias lines run across the core, control lines run from the sequencer (about 100 um).

@@ -1,5 +1,7 @@
 """Short tests of the bench measurements (benches/measure.py): signals with a
 known answer, worst-of picks in both orders, and inputs that must fail."""
+import contextlib
+import io
 import math
 import os
 import sys
@@ -126,6 +128,64 @@ class Files(unittest.TestCase):
             self.assertEqual(m.main(["measure.py", "nobench"]), 2)
         finally:
             os.chdir(cwd)
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "otaeq")
+
+
+class Otaeq(unittest.TestCase):
+    """tests/cases/otaeq: Gm1/gma1 = 7, Gmf/((1 + CL/Cc) Gm1) = 0.9, A0 = 80 dB, |A(3 kHz)| = 100,
+    folding mirror gm R = 1e-6 * 0.05 / 25e-9 = 2, worst headroom 50 mV on ota.xmb4."""
+
+    def run_in(self, files):
+        d = tempfile.mkdtemp()
+        for name, text in files.items():
+            open(os.path.join(d, name), "w").write(text)
+        cwd = os.getcwd()
+        os.chdir(d)
+        out = io.StringIO()
+        try:
+            with contextlib.redirect_stdout(out):
+                m.bench_otaeq()
+        finally:
+            os.chdir(cwd)
+        return dict((k.strip(), float(v)) for k, v in (ln.split("=") for ln in out.getvalue().splitlines()))
+
+    def case(self):
+        return {name: open(os.path.join(CASES, name)).read() for name in ("otaeq_scalars.txt", "otaeq_op.txt")}
+
+    def test_known_answers(self):
+        r = self.run_in(self.case())
+        self.assertAlmostEqual(r["gm_ratio"], 7.0, places=3)
+        self.assertAlmostEqual(r["zp_ratio"], 0.9, places=3)
+        self.assertAlmostEqual(r["a0_db"], 80.0, places=2)
+        self.assertAlmostEqual(r["gbw_ol_hz"], 3e5, delta=1)
+        self.assertAlmostEqual(r["degen_gmr"], 2.0, places=3)
+        self.assertAlmostEqual(r["fp3_hz"], 1e-6 / (3 * 4 * 1e-14) / (2 * math.pi), delta=10)
+        self.assertAlmostEqual(r["headroom_mv"], 50.0, places=2)
+        self.assertIn("headroom_worst_ota_xmb4_mv", r)
+
+    def test_worst_headroom_in_both_orders(self):
+        files = self.case()
+        lines = files["otaeq_op.txt"].splitlines()
+        files["otaeq_op.txt"] = "\n".join([lines[0]] + lines[:0:-1]) + "\n"
+        r = self.run_in(files)
+        self.assertAlmostEqual(r["headroom_mv"], 50.0, places=2)
+        self.assertIn("headroom_worst_ota_xmb4_mv", r)
+
+    def test_missing_or_garbled_fails(self):
+        files = self.case()
+        files["otaeq_scalars.txt"] = files["otaeq_scalars.txt"].replace("vra4 0.05\n", "")
+        with self.assertRaises(m.MeasureError):
+            self.run_in(files)
+        files = self.case()
+        files["otaeq_op.txt"] = files["otaeq_op.txt"].replace("ota.xma4 2.5e-08 0.15 0.04", "ota.xma4 2.5e-08 0.15")
+        with self.assertRaises(m.MeasureError):
+            self.run_in(files)
+        files = self.case()
+        files["otaeq_scalars.txt"] = files["otaeq_scalars.txt"].replace("a3k 100", "a3k -100")
+        with self.assertRaises(m.MeasureError):
+            self.run_in(files)
 
 
 if __name__ == "__main__":
