@@ -4,11 +4,9 @@
 * drawn block's extracted netlist can replace the estimate.
 * Ports: electrodes inp/inn, reference iref, outputs outp/outn, the sequencer's
 * pd/pd_b (power-down) and rst_a/rst_a_b (reset of the input networks), supplies.
-* The bias block's vps output is no longer used (the input networks bias their own
-* pseudo-resistor gates from vbn); it is left on its own net until the bias drops it.
 
 .subckt aegna_afe inp inn iref outp outn pd pd_b rst_a rst_a_b vdd vss
-xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vps_nc vdd vss aegna_bias
+xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vdd vss aegna_bias
 xcore gp gn outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd vss aegna_core
 * inp drives gp, whose feedback goes to outp: the channel is inverting, |gain| = Cin/Cf
 xinp inp gp outp vcm vbn rst_a rst_a_b vdd vss aegna_input
