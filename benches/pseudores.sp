@@ -47,7 +47,9 @@ XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58
 + sa=0 sb=0 sd=0 mult=1
 vcms vcm 0 dc {vcm} pwl(0 {vcm*(1-wk)} 0.1m {vcm*(1-wk)} 0.15m {vcm})
 
-* RESET COMMAND THROUGH 1 kOHM
+* POWER-DOWN AND RESET COMMANDS THROUGH 1 kOHM
+vpd pd0 0 dc 0 pwl(0 {wk*vdd} 0.1m {wk*vdd} 0.10001m 0)
+rpd pd0 pd 1k noisy=0
 vrst rst0 0 dc {rsel*vdd} pwl(0 {max(rsel,wk)*vdd} 0.59m {max(rsel,wk)*vdd} 0.59001m {rsel*vdd})
 vrstb rstb0 0 dc {(1-rsel)*vdd} pwl(0 {(1-max(rsel,wk))*vdd} 0.59m {(1-max(rsel,wk))*vdd} 0.59001m {(1-rsel)*vdd})
 rrst rst0 rst 1k noisy=0
@@ -71,7 +73,7 @@ rq q 0 1e15 noisy=0
 * temperature in C, for the thermal estimate
 btk tk 0 v=temper
 
-X1 e g o vcm vbn rst rst_b vdd1 0 aegna_input
+X1 e g o vcm vbn pd rst rst_b vdd1 0 aegna_input
 .ic v(x1.m)={mic} v(x1.vgp)={vic} v(q)=0
 
 .control

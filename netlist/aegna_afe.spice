@@ -9,8 +9,8 @@
 xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vdd vss aegna_bias
 xcore gp gn outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd vss aegna_core
 * inp drives gp, whose feedback goes to outp: the channel is inverting, |gain| = Cin/Cf
-xinp inp gp outp vcm vbn rst_a rst_a_b vdd vss aegna_input
-xinn inn gn outn vcm vbn rst_a rst_a_b vdd vss aegna_input
+xinp inp gp outp vcm vbn pd rst_a rst_a_b vdd vss aegna_input
+xinn inn gn outn vcm vbn pd rst_a rst_a_b vdd vss aegna_input
 xwires gp gn outp outn vbp vbpc vbn vbnc vbcm vcm pd pd_b rst_a rst_a_b vss aegna_afe_wires
 .ends aegna_afe
 

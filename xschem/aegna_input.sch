@@ -9,10 +9,11 @@ C {iopin.sym} -600 -360 0 0 {name=p2 lab=g}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=o}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=vcm}
 C {ipin.sym} -600 -240 0 0 {name=p5 lab=vbn}
-C {ipin.sym} -600 -200 0 0 {name=p6 lab=rst}
-C {ipin.sym} -600 -160 0 0 {name=p7 lab=rst_b}
-C {iopin.sym} -600 -120 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -600 -80 0 0 {name=p9 lab=vss}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=pd}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=rst}
+C {ipin.sym} -600 -120 0 0 {name=p8 lab=rst_b}
+C {iopin.sym} -600 -80 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -600 -40 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1
 L=161
 model=res_high_po_0p35
@@ -327,42 +328,6 @@ C {lab_pin.sym} 1420 1030 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1380 1000 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 1420 1000 0 1 {name=l99 lab=vss}
 T {MNB1-8: eight L = 8 units in series on vbn, about 145 pA (iref/8 scaled by 0.42/64)} -40 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1300 0 0 {name=MPU1 L=8 W=0.42 nf=1 mult=1
-ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)"
-as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)"
-pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))"
-ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )"
-sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1270 0 1 {name=l100 lab=vdd}
-C {lab_pin.sym} -180 1330 0 1 {name=l101 lab=pu}
-C {lab_pin.sym} -220 1300 0 0 {name=l102 lab=vcm}
-C {lab_pin.sym} -180 1300 0 1 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MPU2 L=8 W=0.42 nf=1 mult=1
-ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)"
-as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)"
-pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))"
-ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )"
-sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l104 lab=pu}
-C {lab_pin.sym} 20 1330 0 1 {name=l105 lab=pdn}
-C {lab_pin.sym} -20 1300 0 0 {name=l106 lab=vcm}
-C {lab_pin.sym} 20 1300 0 1 {name=l107 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MDT L=8 W=1 nf=1 mult=1
-ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)"
-as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)"
-pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))"
-ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))"
-nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 1 {name=l108 lab=pdn}
-C {lab_pin.sym} 220 1330 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 180 1300 0 0 {name=l110 lab=vbn}
-C {lab_pin.sym} 220 1300 0 1 {name=l111 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1300 0 0 {name=MPD L=1 W=0.42 nf=1 mult=1
 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)"
 as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)"
@@ -371,14 +336,12 @@ ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l112 lab=vr}
-C {lab_pin.sym} 420 1330 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 380 1300 0 0 {name=l114 lab=pdn}
-C {lab_pin.sym} 420 1300 0 1 {name=l115 lab=vss}
-T {Power-down detect: pdn rises only when vcm and vbn are both at vss. MDT is a full
-copy of the bias diode: with a 0.42/8 one, MPU won at ff_hot, MPD held vr low and the
-channel locked with vcm at 0.35 V. MPD pulls vr, and vgp through the hold switch,
-to vss, so the loop starts from its fast side} -40 1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1270 0 1 {name=l100 lab=vr}
+C {lab_pin.sym} 420 1330 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 380 1300 0 0 {name=l102 lab=pd}
+C {lab_pin.sym} 420 1300 0 1 {name=l103 lab=vss}
+T {MPD pulls vr, and vgp through the hold switch, to vss in power-down,
+so the loop starts from its fast side} -40 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1300 0 0 {name=MHN L=0.6 W=0.42 nf=1 mult=1
 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)"
 as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)"
@@ -387,10 +350,10 @@ ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 1270 0 1 {name=l116 lab=vgp}
-C {lab_pin.sym} 720 1330 0 1 {name=l117 lab=vr}
-C {lab_pin.sym} 680 1300 0 0 {name=l118 lab=rst}
-C {lab_pin.sym} 720 1300 0 1 {name=l119 lab=vr}
+C {lab_pin.sym} 720 1270 0 1 {name=l104 lab=vgp}
+C {lab_pin.sym} 720 1330 0 1 {name=l105 lab=vr}
+C {lab_pin.sym} 680 1300 0 0 {name=l106 lab=rst}
+C {lab_pin.sym} 720 1300 0 1 {name=l107 lab=vr}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=MHP L=0.5 W=0.42 nf=1 mult=1
 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)"
 as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)"
@@ -399,10 +362,10 @@ ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))"
 nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )"
 sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1270 0 1 {name=l120 lab=vr}
-C {lab_pin.sym} 920 1330 0 1 {name=l121 lab=vgp}
-C {lab_pin.sym} 880 1300 0 0 {name=l122 lab=rst_b}
-C {lab_pin.sym} 920 1300 0 1 {name=l123 lab=vr}
+C {lab_pin.sym} 920 1270 0 1 {name=l108 lab=vr}
+C {lab_pin.sym} 920 1330 0 1 {name=l109 lab=vgp}
+C {lab_pin.sym} 880 1300 0 0 {name=l110 lab=rst_b}
+C {lab_pin.sym} 920 1300 0 1 {name=l111 lab=vr}
 T {Hold switch, closed with rst: the nfet (isolated p-well on vr) passes
 low vr, the standard-Vt pfet high vr and stays off at 70 C. Open, it
 leaves vgp on the gates; its junctions face vr, vgp's DC level} 660 1360 0 0 0.2 0.2 {}

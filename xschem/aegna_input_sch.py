@@ -42,7 +42,7 @@ K {}
 V {}
 S {}
 E {}'''
-pins=[('ipin','e'),('iopin','g'),('iopin','o'),('ipin','vcm'),('ipin','vbn'),('ipin','rst'),('ipin','rst_b'),('iopin','vdd'),('iopin','vss')]
+pins=[('ipin','e'),('iopin','g'),('iopin','o'),('ipin','vcm'),('ipin','vbn'),('ipin','pd'),('ipin','rst'),('ipin','rst_b'),('iopin','vdd'),('iopin','vss')]
 for i,(t,p) in enumerate(pins):
     out.append(f"C {{{t}.sym}} -600 {-400+40*i} 0 0 {{name=p{i+1} lab={p}}}")
 
@@ -97,13 +97,10 @@ for i in range(8):
     mos('nl',200*i,y,f'MNB{i+1}',0.42,8,1,nodes[i],'vbn',nodes[i+1],'vss')
 text(-40,y+60,"MNB1-8: eight L = 8 units in series on vbn, about 145 pA (iref/8 scaled by 0.42/64)")
 
-# POWER-DOWN DETECT, HOLD SWITCH
+# POWER-DOWN, HOLD SWITCH
 y=1300
-mos('p',-200,y,'MPU1',0.42,8,1,'pu','vcm','vdd','vdd')
-mos('p',0,y,'MPU2',0.42,8,1,'pdn','vcm','pu','vdd')
-mos('nl',200,y,'MDT',1,8,1,'pdn','vbn','vss','vss')
-mos('nl',400,y,'MPD',0.42,1,1,'vr','pdn','vss','vss')
-text(-40,y+60,"Power-down detect: pdn rises only when vcm and vbn are both at vss. MDT is a full\\ncopy of the bias diode: with a 0.42/8 one, MPU won at ff_hot, MPD held vr low and the\\nchannel locked with vcm at 0.35 V. MPD pulls vr, and vgp through the hold switch,\\nto vss, so the loop starts from its fast side")
+mos('nl',400,y,'MPD',0.42,1,1,'vr','pd','vss','vss')
+text(-40,y+60,"MPD pulls vr, and vgp through the hold switch, to vss in power-down,\\nso the loop starts from its fast side")
 mos('nl',700,y,'MHN',0.42,0.6,1,'vgp','rst','vr','vr')
 mos('p',900,y,'MHP',0.42,0.5,1,'vgp','rst_b','vr','vr')
 text(660,y+60,"Hold switch, closed with rst: the nfet (isolated p-well on vr) passes\\nlow vr, the standard-Vt pfet high vr and stays off at 70 C. Open, it\\nleaves vgp on the gates; its junctions face vr, vgp's DC level")
