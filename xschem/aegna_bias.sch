@@ -8,6 +8,7 @@ T {aegna_bias: master and local bias of one channel.
 Master: the reference current sunk at iref flows through the 2-unit PMOS diode Mr (unit W/L 1/2,
 12.5 nA); its gate vbp feeds every PMOS current source of the OTA. Local: vbn, vbpc, vbnc, vbcm and vcm.
 Power-down: iref clamped to vss and cut from vbp, PMOS gate lines to vdd, NMOS gate lines and vcm to vss.} -900 -1400 0 0 0.3 0.3 {}
+T {Typed out by xschem/schematics.py} -900 -1480 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -1000 0 0 {name=p1 lab=iref}
 C {iopin.sym} -1200 -970 0 0 {name=p2 lab=pd}
 C {iopin.sym} -1200 -940 0 0 {name=p3 lab=pd_b}

@@ -8,6 +8,7 @@ T {aegna_cmfb: continuous-time common-mode feedback in two paths.
 Fast path: Ca1/Ca2 average the outputs onto ocm and one PMOS pair compares ocm with vcm, so the pair sees
 the common mode alone and never the differential swing. Slow path: differential-difference pairs on the
 outputs integrate the DC common-mode error on Ch and trim the current the fast path hands to the OTA.} -900 -1400 0 0 0.3 0.3 {}
+T {Typed out by xschem/schematics.py} -900 -1480 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -1000 0 0 {name=p1 lab=outp}
 C {iopin.sym} -1200 -970 0 0 {name=p2 lab=outn}
 C {iopin.sym} -1200 -940 0 0 {name=p3 lab=vcm}

@@ -14,6 +14,7 @@ C {ipin.sym} -600 -160 0 0 {name=p7 lab=rst}
 C {ipin.sym} -600 -120 0 0 {name=p8 lab=rst_b}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -600 -40 0 0 {name=p10 lab=vss}
+T {Typed out by xschem/aegna_input_sch.py} -600 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1
 L=161
 model=res_high_po_0p35

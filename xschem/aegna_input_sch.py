@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import sys
 
 CIN_UNITS = 125
 MOS_AREAS = '''ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)"
@@ -45,6 +46,8 @@ E {}'''
 pins=[('ipin','e'),('iopin','g'),('iopin','o'),('ipin','vcm'),('ipin','vbn'),('ipin','pd'),('ipin','rst'),('ipin','rst_b'),('iopin','vdd'),('iopin','vss')]
 for i,(t,p) in enumerate(pins):
     out.append(f"C {{{t}.sym}} -600 {-400+40*i} 0 0 {{name=p{i+1} lab={p}}}")
+
+text(-600,-460,"Typed out by xschem/aegna_input_sch.py")
 
 # SIGNAL PATH
 y=0
@@ -105,5 +108,6 @@ mos('nl',700,y,'MHN',0.42,0.6,1,'vgp','rst','vr','vr')
 mos('p',900,y,'MHP',0.42,0.5,1,'vgp','rst_b','vr','vr')
 text(660,y+60,"Hold switch, closed with rst: the nfet (isolated p-well on vr) passes\\nlow vr, the standard-Vt pfet high vr and stays off at 70 C. Open, it\\nleaves vgp on the gates; its junctions face vr, vgp's DC level")
 
-with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'aegna_input.sch'), 'w') as f:
+folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+with open(os.path.join(folder, 'aegna_input.sch'), 'w') as f:
     f.write(head + '\n' + '\n'.join(out) + '\n')

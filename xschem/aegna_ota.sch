@@ -9,6 +9,7 @@ Stage 1: six pfet_01v8_lvt inputs Ma (I/2), Mc (I/4), Mb; bottom mirror 1:k:m = 
 top mirror 1:P:n = Mc10:M10:M14 = 1:3:8, so Gm1 = (m + kP + (P+1)/2) gma1 = 7 gma1.
 Stage 2: common-source M11/M12 with the n-ratio copies M13/M14 of the top diodes as loads,
 so Gmf = (k + 1/2) n gma1 ~ (1 + CL/Cc) Gm1 puts the Miller zero near the second pole.} -900 -1400 0 0 0.3 0.3 {}
+T {Typed out by xschem/schematics.py} -900 -1480 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -1000 0 0 {name=p1 lab=gp}
 C {iopin.sym} -1200 -970 0 0 {name=p2 lab=gn}
 C {iopin.sym} -1200 -940 0 0 {name=p3 lab=outp}

@@ -2,9 +2,10 @@
 """Types out the xschem schematics of aegna_ota, aegna_cmfb and aegna_bias.
 
 Each block is a list of devices joined by net labels (no wires), with the reason for
-each size in the text beside its group.  Run from the project root with
-python3 xschem/schematics.py, then make netlist.
+each size in the text beside its group. The schematics are written beside this script,
+or into the folder given; edit the script, not its output.
 """
+import os
 import sys
 
 FET_AREAS = ('ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" '
@@ -75,6 +76,7 @@ class Sheet:
     def text(self):
         out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         out.append("T {%s} -900 -1400 0 0 0.3 0.3 {}" % self.title)
+        out.append("T {Typed out by xschem/schematics.py} -900 -1480 0 0 0.2 0.2 {}")
         for k, p in enumerate(self.ports):
             out.append("C {iopin.sym} -1200 %d 0 0 {name=p%d lab=%s}" % (-1000 + 30 * k, k + 1, p))
         for it in self.items:
@@ -320,12 +322,13 @@ def bias():
     return s
 
 
-def main():
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.path.dirname(os.path.abspath(__file__))
     for name, fn in (("aegna_ota", ota), ("aegna_cmfb", cmfb), ("aegna_bias", bias)):
-        with open("xschem/%s.sch" % name, "w") as f:
+        with open(os.path.join(folder, "%s.sch" % name), "w") as f:
             f.write(fn().text())
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
