@@ -226,6 +226,22 @@ def bench_ac():
         print("fl_hz = %.6g" % fl)
 
 
+def open_loop_figures(f, a, f0=0.01, fg=3e3):
+    """DC gain (dB) as |A| at f0, the sweep's first point, and |A(fg)| fg."""
+    if abs(f[0] - f0) > 1e-6 * f0:
+        raise MeasureError("the sweep does not start at %g Hz" % f0)
+    mag = np.abs(a)
+    a_g = 10 ** _interp_logf(f, np.log10(mag), fg)
+    return 20 * math.log10(mag[0]), a_g * fg
+
+
+def bench_core_ol():
+    f, a = read_complex("core_a.txt")
+    a0_db, gbw = open_loop_figures(f, a)
+    print("a0_db = %.3f" % a0_db)
+    print("gbw_ol_hz = %.6g" % gbw)
+
+
 def bench_stab():
     for name, fn in (("dm_pm_deg", "stab_dm.txt"), ("cm_pm_deg", "stab_cm.txt")):
         f, t = read_complex(fn)
@@ -441,7 +457,7 @@ def bench_log_only():
     """Benches whose deck prints its own figures: the post only refuses a fallback."""
 
 
-BENCHES = {"otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab,
+BENCHES = {"core_ol": bench_core_ol, "otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab,
            "cmrr": bench_cmrr, "tran": bench_tran, "wake": bench_wake, "startup": bench_startup,
            "pdown": bench_pdown, "pseudores": bench_log_only, "seq_smoke": bench_log_only}
 

@@ -364,3 +364,34 @@ class Otaeq(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CoreOpenLoop(unittest.TestCase):
+    """A single pole: A0 = 1e5 (100 dB) at 3 Hz, so |A(3 kHz)| 3 kHz = 3e5 Hz within 1e-6."""
+
+    def write(self, d, f, a):
+        np.savetxt(os.path.join(d, "core_a.txt"), np.column_stack([f, a.real, a.imag]))
+
+    def test_known_answer(self):
+        d = tempfile.mkdtemp()
+        f = np.logspace(-2, 5, 141)
+        self.write(d, f, 1e5 / (1 + 1j * f / 3.0))
+        copy_case("run_solved.log", d, "run.log")
+        rc, fig = run_bench(d, "core_ol")
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig["a0_db"], 100.0, delta=0.01)
+        self.assertAlmostEqual(fig["gbw_ol_hz"], 3e5, delta=3e3)
+
+    def test_sweep_must_start_at_10_mhz(self):
+        d = tempfile.mkdtemp()
+        f = np.logspace(0, 5, 101)
+        self.write(d, f, 1e5 / (1 + 1j * f / 3.0))
+        copy_case("run_solved.log", d, "run.log")
+        self.assertEqual(run_bench(d, "core_ol")[0], 1)
+
+    def test_missing_or_garbled_fails(self):
+        d = tempfile.mkdtemp()
+        copy_case("run_solved.log", d, "run.log")
+        self.assertEqual(run_bench(d, "core_ol")[0], 1)
+        open(os.path.join(d, "core_a.txt"), "w").write("0.01 1e5 0\n0.1 x 0\n")
+        self.assertEqual(run_bench(d, "core_ol")[0], 1)
