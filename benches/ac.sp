@@ -32,9 +32,9 @@ Rrab rabd rst_a_b 1k
 CLp outp 0 2p
 CLn outn 0 2p
 xdut inp inn iref outp outn pd pd_b rst_a rst_a_b vdd 0 aegna_afe
-* The channel also has a latched state with both outputs near vdd and the OTA's
-* tail starved (docs/design-notes.md); the node set starts the solver in the
-* recording state, which the transient benches reach from power-down.
+* Mismatch samples once found a second operating point with both outputs high
+* (design notes, items 5 and 33); the operating point here has no node set, so
+* such a state shows as a failing figure.
 
 .control
 set num_threads=1

@@ -52,8 +52,9 @@ C {lab_pin.sym} 120 -700 0 0 {name=l20 lab=vcm}
 T {FAST PAIR
 Mt: tail, two units of the vbcm diode (about 5 nA). MA1 (ocm) and MA2 (vcm): 4/1, well on the tail.
 Ns, Nr: sense and reference diodes (2/0.5 units, short for a low capacitance on cmc: the cmc pole sits
-near 200 kHz). Mfx adds a fixed current to Nr, so the OTA gets more than it needs at every corner without
-more loop gain; the slow path takes the excess back.} -900 -460 0 0 0.15 0.15 {}
+near 200 kHz). Mfx (four units) adds a fixed current to Nr that the slow path takes back through Nq. With the
+slow path at its limit (output common mode high, Nq off), Nr and the actuators carry about five times their
+nominal current. With one unit (2 times), a mismatch sample at tt held the outputs at 0.75 V with h at vss.} -900 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -400 0 0 {name=Mt L=4 W=2 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -880 -430 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -920 -400 0 0 {name=l22 lab=vbcm}
@@ -79,20 +80,23 @@ C {lab_pin.sym} -80 -430 0 0 {name=l37 lab=cmc}
 C {lab_pin.sym} -120 -400 0 0 {name=l38 lab=cmc}
 C {lab_pin.sym} -80 -370 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} -80 -400 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=Mfx L=4 W=1 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=Mfx L=4 W=4 nf=4 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 80 -400 0 0 {name=l42 lab=vbcm}
 C {lab_pin.sym} 120 -370 0 0 {name=l43 lab=cmc}
 C {lab_pin.sym} 120 -400 0 0 {name=l44 lab=vdd}
 T {SLOW PATH
 Differential-difference pairs MA3/MA4 (outp against vcm) and MA5/MA6 (outn against vcm), tails Mts1/Mts2
-(about 0.25 nA each), and the mirror Nh1/Nh2 integrate the outputs' DC common-mode error on Ch (0.8 pF).
+(about 0.25 nA each), and the mirror Nh1/Nh2 integrate the outputs' DC common-mode error on Ch (3.3 pF).
 h drives Nq, which takes part of the reference branch from Nr; Nql, on the gate of Nhr, caps what Nq can take.
 The pairs see the outputs themselves, so the loop's DC never runs through ocm. Under a full-scale tone they
 saturate symmetrically and the integrator still drives their cycle average, so the DC common mode, to vcm;
 Nh1/Nh2 are sized so that hd sits at h, or DIBL in the saturated pairs would move the common mode.
-While the start-up one-shot runs (wb high), Mhs holds h on hr, the gate of the diode Nhr at the nominal
-take (Mhr), so the integrator only trims from there and settles within the reset phase.} -900 -160 0 0 0.15 0.15 {}
+While the start-up one-shot runs (wb high), Mhs holds h on hr, the gate of the diode Nhr: Nq, four Nhr units,
+then takes about four times Mhr's current, the nominal take, so the integrator only trims from there and
+settles within the reset phase. Nql (16 Nhr units) lets Nq take all of Mfx and MA2, so cmc can fall to zero.
+Ch grew with Nq's nominal current (four times), so the slow path's unity gain stays a decade under the
+fast loop's crossover: at 0.8 pF the reset-mode common-mode margin fell to 14 deg at ff_hot.} -900 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -100 0 0 {name=Mts1 L=20 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -880 -130 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} -920 -100 0 0 {name=l46 lab=vbcm}
@@ -133,7 +137,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l73 lab=h}
 C {lab_pin.sym} 480 -100 0 0 {name=l74 lab=hd}
 C {lab_pin.sym} 520 -70 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 520 -100 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=Ch model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=Ch model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l77 lab=h}
 C {lab_pin.sym} 700 -70 0 0 {name=l78 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=Nq L=0.5 W=4 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -146,7 +150,7 @@ C {lab_pin.sym} 1120 -130 0 0 {name=l83 lab=nqs}
 C {lab_pin.sym} 1080 -100 0 0 {name=l84 lab=hr}
 C {lab_pin.sym} 1120 -70 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1120 -100 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=Mhr L=4 W=1 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=Mhr L=4 W=4 nf=4 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 1280 -100 0 0 {name=l88 lab=vbcm}
 C {lab_pin.sym} 1320 -70 0 0 {name=l89 lab=hr}
