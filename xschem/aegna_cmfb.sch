@@ -92,9 +92,9 @@ h drives Nq, which takes part of the reference branch from Nr; Nql, on the gate 
 The pairs see the outputs themselves, so the loop's DC never runs through ocm. Under a full-scale tone they
 saturate symmetrically and the integrator still drives their cycle average, so the DC common mode, to vcm;
 Nh1/Nh2 are sized so that hd sits at h, or DIBL in the saturated pairs would move the common mode.
-While the start-up one-shot runs (wb high), Mhs holds h on hr, the gate of the diode Nhr: Nq, four Nhr units,
-then takes about four times Mhr's current, the nominal take, so the integrator only trims from there and
-settles within the reset phase. Nql (16 Nhr units) lets Nq take all of Mfx and MA2, so cmc can fall to zero.
+While the start-up one-shot runs (wb high), Mhs holds h on hr, the gate of the diode Nhr (Nq's twin) fed by
+Mhr (Mfx's twin): Nq then takes exactly Mfx, the nominal take, so the integrator only trims from there and
+settles within the reset phase. Nql (four Nhr units) lets Nq take all of Mfx and MA2, so cmc can fall to zero.
 Ch grew with Nq's nominal current (four times), so the slow path's unity gain stays a decade under the
 fast loop's crossover: at 0.8 pF the reset-mode common-mode margin fell to 14 deg at ff_hot.} -900 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -100 0 0 {name=Mts1 L=20 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

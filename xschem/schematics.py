@@ -211,9 +211,9 @@ def cmfb():
             "The pairs see the outputs themselves, so the loop's DC never runs through ocm. Under a full-scale tone they\n"
             "saturate symmetrically and the integrator still drives their cycle average, so the DC common mode, to vcm;\n"
             "Nh1/Nh2 are sized so that hd sits at h, or DIBL in the saturated pairs would move the common mode.\n"
-            "While the start-up one-shot runs (wb high), Mhs holds h on hr, the gate of the diode Nhr: Nq, four Nhr units,\n"
-            "then takes about four times Mhr's current, the nominal take, so the integrator only trims from there and\n"
-            "settles within the reset phase. Nql (16 Nhr units) lets Nq take all of Mfx and MA2, so cmc can fall to zero.\n"
+            "While the start-up one-shot runs (wb high), Mhs holds h on hr, the gate of the diode Nhr (Nq's twin) fed by\n"
+            "Mhr (Mfx's twin): Nq then takes exactly Mfx, the nominal take, so the integrator only trims from there and\n"
+            "settles within the reset phase. Nql (four Nhr units) lets Nq take all of Mfx and MA2, so cmc can fall to zero.\n"
             "Ch grew with Nq's nominal current (four times), so the slow path's unity gain stays a decade under the\n"
             "fast loop's crossover: at 0.8 pF the reset-mode common-mode margin fell to 14 deg at ff_hot.")
     for k, (out, tail) in enumerate((("outp", "tb1"), ("outn", "tb2"))):

@@ -262,7 +262,7 @@ res_high_po, and vcm comes from an input-branch replica in the bias block.
     mirror, Mb's pair and Mf) held with the outputs high: the actuators' range did not
     cover the mismatch of what o1 needs (about 8 nA sigma). Fix: Mfx four units, so at
     the limit Nr and the actuators carry about five times their nominal current; the
-    nominal take moves to Nq (Nhr one unit, Nq four). Run: `signoff sim cmrr --corner tt
+    nominal take moves to Nq (Mhr, which sets it, now Mfx's twin). Run: `signoff sim cmrr --corner tt
     --samples 30`: 63.4 to 99.1 dB, every sample in the recording state.
 34. **First try: Mb's whole tail on the loop.** M0b four units and M0f removed, with the
     Mfx change. stab: common-mode margin 55.0, 62.3, 44.0 deg and reset-mode 30.7, 44.6,
@@ -276,3 +276,12 @@ res_high_po, and vcm comes from an input-branch replica in the bias block.
 36. **CMRR at ff_hot over mismatch.** The same 30 seeds at ff_hot read 45.6 dB at
     sample 6 (ss_cold 63.3 dB worst); its operating point is the recording state with a
     19 mV output offset. The row is judged at tt only, so this stays a recorded figure.
+37. **Start-up stuck with Nhr one unit.** The first cut of item 33 kept Mhr one unit
+    and made Nhr a quarter of Nq. Symptom: startup err_mv 487, 407, 529 mV at tt,
+    ss_cold, ff_hot and tran at ff_hot 37.7 dB with 5.9 % THD; the outputs sat at vss
+    until 1.7 ms after power-down ended (tran at tt). Cause: a 1 um Nhr against the
+    4 um Nq is no 1:4 ratio in this kit, so at the one-shot's hold Nq's take missed
+    Mfx by nA; the reference branch kept current with the outputs at vss and the
+    start-up aid (sense over nine times the reference) never fired. h then slewed on
+    the larger Ch. Fix: Mhr the same device as Mfx and Nhr the same as Nq, so the hold
+    take equals Mfx. startup err_mv 0.30, 5.77, 0.72 mV; tran at tt wake_err_mv 4.09.
