@@ -1,5 +1,6 @@
 # Aegna build, simulation and sign-off.
 #   make netlist                 xschem netlists of the leaf blocks into build/netlist
+#   make layout                  the core's layout (Magic) into build/layout/aegna_core.gds
 #   make seq                     the sequencer: RTL bench, Yosys to sky130_fd_sc_hd, SPICE
 #   make sim BENCH=ac CORNER=tt  one bench at one corner (signoff sim)
 #   make main                    the whole channel at typical (tran bench, tt)
@@ -23,7 +24,7 @@ CROSSINGS := sf_0v9_0c,fs_0v9_70c,ff_0v9_70c,ss_0v9_0c_low,ff_1v1_70c_high
 CROSSING_BENCHES := otaeq pseudores ac stab seq_smoke
 JOBS ?= 2
 
-.PHONY: all netlist seq sim main signoff test crossings mismatch clean
+.PHONY: all netlist seq layout sim main signoff test crossings mismatch clean
 all: netlist seq
 
 netlist: $(NETLISTS)
@@ -47,13 +48,22 @@ build/seq/aegna_seq_syn.v: rtl/aegna_seq.sv scripts/seq_synth.tcl
 build/netlist/aegna_seq.spice: build/seq/aegna_seq_syn.v scripts/seq2spice.py
 	$(PYTHON) scripts/seq2spice.py build/seq/aegna_seq_syn.v $@
 
+layout: build/layout/aegna_core.gds
+
+# Magic carries on after an error in the script, so the GDS itself is the check.
+build/layout/aegna_core.gds: layout/aegna_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { grep -i error build/layout/magic.log | grep -v timestamp | tail -5; echo "magic wrote no $@"; exit 1; }
+
 sim: netlist seq
 	signoff sim signoff/aegna.toml $(BENCH) --corner $(CORNER)
 
 main: netlist seq
 	signoff sim signoff/aegna.toml tran --corner tt
 
-signoff: netlist seq
+signoff: netlist seq layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; \
