@@ -101,17 +101,17 @@ set input_rows {
 # end dummies, every terminal on the well of their neighbour
 set dummy {pfet_01v8_lvt 10 1 2}
 
-# Folding mirror degeneration: res_high_po_0p35 serpentines of 125 um legs
+# Folding mirror degeneration: res_high_po_0p35 serpentines of 87.5 um legs
 # name  legs  {end end}
 set resistors {
-  Rc4 28 {rc1 vss}
-  Rb4 14 {rb1 vss}
-  Ra4 28 {ra1 vss}
-  Ra3 28 {ra2 vss}
-  Rb3 14 {rb2 vss}
-  Rc3 28 {rc2 vss}
+  Rc4 40 {rc1 vss}
+  Rb4 20 {rb1 vss}
+  Ra4 40 {ra1 vss}
+  Ra3 40 {ra2 vss}
+  Rb3 20 {rb2 vss}
+  Rc3 40 {rc2 vss}
 }
-set leg 125
+set leg 87.5
 
 # MIM capacitors (cap_mim_m3_1): name side {top bottom}
 set capacitors {
@@ -127,21 +127,23 @@ set capacitors {
 # Rows from the bottom, each {name body left centre right}; the left and right lists are
 # mirror images.  Every row sends its drains and sources down to the channel below it and
 # its gates up to the channel above it; body "rail" ties the guard rings to an m1 rail.
+# BANK is the resistor bank with the capacitors over it.
 set rows {
+  CW   -    {Mr2 Mr1 MA3 MA4 MA1}           {}                 {MA2 MA6 MA5 Mr4 Mr3}
+  CN   vss  {Ns Nh1}                        {Nq Nql Nhr Mhs Mx3 Mx1 Mwi2 Nz1 Nz3 Nz4} {Nh2 Nr}
+  CP1  vdd  {Mts1 Mup1}                     {Mt Mfx Mhr Mpr Mwc Mw Mwi1 Mwk Pz2} {Mup2 Mts2}
+  CP2  vdd  {}                              {Mu Mwl}           {}
+  BANK -    {}                              {}                 {}
   NB   vss  {Mc4 Mb4 Ma4 Md1}               {}                 {Md2 Ma3 Mb3 Mc3}
   NA   vss  {M11 Mz1 Mz3 Mc5 Mn7}           {Mo}               {Mn8 Mc6 Mz4 Mz2 M12}
   P1   vdd  {M14 M10 Mc10 Mp10 Mz5 Mf1}     {Mtg Mz7}          {Mf2 Mz6 Mp9 Mc9 M9 M13}
   P2   vdd  {Mxb1 Mxc1 Mib1}                {M0b M0 M0f}       {Mib2 Mxc2 Mxb2}
   I1   -    {}                              {}                 {}
   I2   -    {}                              {}                 {}
-  CW   -    {Mr2 Mr1 MA3 MA4 MA1}           {}                 {MA2 MA6 MA5 Mr4 Mr3}
-  CN   vss  {Ns Nh1}                        {Nq Nql Nhr Mhs Mx3 Mx1 Mwi2 Nz1 Nz3 Nz4} {Nh2 Nr}
-  CP1  vdd  {Mts1 Mup1}                     {Mt Mfx Mhr Mpr Mwc Mw Mwi1 Mwk Pz2} {Mup2 Mts2}
-  CP2  vdd  {}                              {Mu Mwl}           {}
 }
-set gap 1.8          ;# between guard rings: keeps nwells of different nets apart
-set track_pitch 0.8
-set trunk_pitch 1.2
+set gap 1.5          ;# between cells: keeps nwells of different nets apart
+set track_pitch 0.6
+set trunk_pitch 0.9
 
 # DRAWING PRIMITIVES
 proc um {v} { format %.3fum $v }
@@ -329,8 +331,7 @@ proc row_devices {row} { lassign $row rname body left centre right; concat $left
 proc nets_of {name} { lindex $::info($name) 4 }
 
 # Nets each channel needs, from the row below (gates up) and the row above (the rest).
-proc channel_nets {below above {from_below {}}} {
-  set from_above {}
+proc channel_nets {below above {from_below {}} {from_above {}}} {
   if {$below ne ""} {
     foreach name [row_devices $below] {
       if {$name ni $::gate_down} { lappend from_below [lindex [nets_of $name] 1] }
@@ -456,40 +457,6 @@ cd build/layout
 file delete -force aegna_core.mag
 load aegna_core
 
-# RESISTOR BANK
-# Serpentines turned upside down, so both ends face the channel above.
-set x 0; set widths {}
-foreach {name legs ends} $resistors {
-  lassign [generate $name sky130_fd_pr__res_high_po_0p35 [list l $leg nx $legs snake 1 guard 0] 1] w h
-  lappend widths $w
-}
-set total [expr {[tcl::mathop::+ {*}$widths] + 1.5*([llength $widths]-1)}]
-set x [expr {-$total/2.0}]
-foreach {name legs ends} $resistors w $widths {
-  put $name $x 0
-  set x [expr {$x + $w + 1.5}]
-}
-set level_top $h
-set ends_of_bank {}
-foreach {name legs ends} $resistors {
-  set def [lindex $frame($name) 0]
-  set contacts [lsort -real -index 0 [lmap r [cell_rects $def xpolycontact] { placed $name $r }]]
-  foreach r $contacts net $ends { lappend ends_of_bank [list $net [cx $r] [expr {[lindex $r 3] - 0.3}]] }
-}
-set bank_nets [lsort -unique [lmap e $ends_of_bank { lindex $e 0 }]]
-
-# Miller capacitors over the bank, each on its own half
-set cap_params {}
-foreach {name side nets} $capacitors {
-  dict set cap_params $name [list w $side l $side wmax $side lmax $side]
-  dict set cap_nets_of $name $nets
-}
-foreach name {Cc1 Cc2} {
-  lassign [generate $name sky130_fd_pr__cap_mim_m3_1 [dict get $cap_params $name]] cw ch
-}
-put Cc1 [expr {-$cw - 4}] [expr {$level_top - $ch - 5}]
-put Cc2 4 [expr {$level_top - $ch - 5}]
-
 # DEVICE ROWS
 proc place_row {row y} {
   lassign $row rname body left centre right
@@ -515,37 +482,24 @@ proc place_row {row y} {
   return $top
 }
 
-set extra(0) [concat [lsearch -all -inline -not $bank_nets vss] o1p outp o1n outn]
-set cmfb_caps {Ca1 Ca2 Ch Cw}
-set cap_nets {}
-foreach name $cmfb_caps { lappend cap_nets {*}[dict get $cap_nets_of $name] }
-set rails {}
-set below ""
-set chan_below ""
-set k 0
-foreach row [concat $floor [list {}]] {
-  set chan ch$k
-  set body [lindex $row 1]
-  set rail [expr {$body in {vdd vss} ? $body : ""}]
-  if {$row eq ""} { set extra($k) $cap_nets }
-  set nets [channel_nets $below $row [expr {[info exists extra($k)] ? $extra($k) : {}}]]
-  set channel_top [open_channel $chan $level_top $nets $rail]
-  if {$rail ne ""} { lappend rails [list $chan $rail] }
-  if {$below ne ""} {
-    foreach name [row_devices $below] { wire_mos $name $chan_below $chan [lindex $below 1] }
+# Place a list of cells side by side, centred on x = 0, at height y.
+proc place_centred {names widths space y} {
+  set x [expr {-([tcl::mathop::+ {*}$widths] + $space*([llength $widths]-1))/2.0}]
+  foreach name $names w $widths {
+    put $name $x $y
+    set x [expr {$x + $w + $space}]
   }
-  if {$row eq ""} break
-  set level_top [place_row $row $channel_top]
-  set below $row; set chan_below $chan
-  incr k
 }
-set top_chan $chan
 
-# resistor ends and Miller capacitor plates into the first channel
-foreach e $ends_of_bank {
-  lassign $e net x y
-  mcon $x $y; via1 $x $y; via2 $x $y
-  drop ch0 $net $x $y
+# First x at or next to x0 that keeps min away from every x in avoid.
+proc clear_x {x0 avoid min} {
+  for {set i 0} {$i < 200} {incr i} {
+    set x [expr {$x0 + ($i % 2 ? 1 : -1)*0.25*(($i+1)/2)}]
+    set ok 1
+    foreach a $avoid { if {abs($x - $a) < $min} { set ok 0; break } }
+    if {$ok} { return $x }
+  }
+  error "no clear x near $x0"
 }
 
 # Capacitor plates: the top plate by a metal4 stub, the bottom plate by a metal3 stub.
@@ -555,45 +509,107 @@ proc plates {name} {
   set bottom [placed $name [bounds [cell_rects $def metal3]]]
   list $top $bottom
 }
-proc wire_cap {name chan side} {
+proc wire_cap {name chan side avoid} {
   lassign [dict get $::cap_nets_of $name] top_net bottom_net
   lassign [plates $name] top bottom
   set edge [expr {$side eq "up" ? 3 : 1}]
-  drop4 $chan $top_net [cx $top] [lindex $top $edge]
-  set x [expr {[cx $bottom] + 0.3*([lindex $bottom 2] - [lindex $bottom 0])}]
-  set y [lindex $bottom $edge]
-  if {$bottom_net eq $::rail_net($chan)} {
-    vwire metal3 $x $y $::rail_y($chan)
-    via2 $x $::rail_y($chan); via1 $x $::rail_y($chan)
-  } else {
-    set ty $::track($chan,$bottom_net)
-    vwire metal3 $x $y $ty
-    via2 $x $ty
-    extend $chan $bottom_net $x
-  }
+  drop4 $chan $top_net [clear_x [cx $top] $avoid 1.2] [lindex $top $edge]
+  set x [clear_x [expr {[cx $bottom] + 0.3*([lindex $bottom 2] - [lindex $bottom 0])}] $avoid 1.6]
+  drop $chan $bottom_net $x [lindex $bottom $edge]
 }
-wire_cap Cc1 ch0 up
-wire_cap Cc2 ch0 up
 
-# CMFB capacitors in a row above the last channel
-set x 0; set widths {}
-foreach name $cmfb_caps {
-  lassign [generate $name sky130_fd_pr__cap_mim_m3_1 [dict get $cap_params $name]] w h
-  lappend widths $w
+# RESISTOR BANK AND CAPACITORS
+# The serpentines are turned upside down, so their ends face the channel above, where the
+# folding mirror takes them.  The Miller capacitors sit over the bank's upper half, next to
+# the second stage; the CMFB's capacitors over its lower half, next to the CMFB.
+set cap_params {}
+foreach {name side nets} $capacitors {
+  dict set cap_params $name [list w $side l $side wmax $side lmax $side]
+  dict set cap_nets_of $name $nets
 }
-set total [expr {[tcl::mathop::+ {*}$widths] + 4.0*([llength $widths]-1)}]
-set x [expr {-$total/2.0}]
-foreach name $cmfb_caps w $widths {
-  put $name $x [expr {$channel_top + 2.0}]
-  set x [expr {$x + $w + 4.0}]
-  wire_cap $name $top_chan down
+set miller_caps {Cc1 Cc2}
+set cmfb_caps {Ca1 Ch Cw Ca2}
+set cmfb_cap_nets [concat {*}[lmap name $cmfb_caps { dict get $cap_nets_of $name }]]
+set bank_nets [lsort -unique [concat {*}[lmap {name legs ends} $resistors { set ends }]]]
+set bank_extra [concat [lsearch -all -inline -not $bank_nets vss] o1p outp o1n outn]
+
+proc place_bank {y} {
+  set names {}; set widths {}
+  foreach {name legs ends} $::resistors {
+    lassign [generate $name sky130_fd_pr__res_high_po_0p35 [list l $::leg nx $legs snake 1 guard 0] 1] w h
+    lappend names $name; lappend widths $w
+  }
+  place_centred $names $widths 1.5 $y
+  set top [expr {$y + $h}]
+  set ::bank_ends {}
+  foreach {name legs ends} $::resistors {
+    set def [lindex $::frame($name) 0]
+    set contacts [lsort -real -index 0 [lmap r [cell_rects $def xpolycontact] { placed $name $r }]]
+    foreach r $contacts net $ends { lappend ::bank_ends [list $net [cx $r] [expr {[lindex $r 3] - 0.3}]] }
+  }
+  foreach group [list $::miller_caps $::cmfb_caps] space {8.0 4.0} {
+    set widths {}; set heights {}
+    foreach name $group {
+      lassign [generate $name sky130_fd_pr__cap_mim_m3_1 [dict get $::cap_params $name]] w h
+      lappend widths $w; lappend heights $h
+    }
+    if {$group eq $::miller_caps} {
+      place_centred $group $widths $space [expr {$top - 5.0 - [tcl::mathfunc::max {*}$heights]}]
+    } else {
+      place_centred $group $widths $space [expr {$y + 3.0}]
+    }
+  }
+  return $top
+}
+
+proc wire_bank {below above} {
+  set avoid [lmap e $::bank_ends { lindex $e 1 }]
+  foreach e $::bank_ends {
+    lassign $e net x y
+    mcon $x $y; via1 $x $y; via2 $x $y
+    drop $above $net $x $y
+  }
+  foreach name $::miller_caps { wire_cap $name $above up $avoid }
+  foreach name $::cmfb_caps { wire_cap $name $below down {} }
+}
+
+# ROWS AND CHANNELS, FROM THE BOTTOM
+set rails {}
+set below ""
+set chan_below ""
+set level_top 0.0
+set k 0
+foreach row [concat $floor [list {}]] {
+  set chan ch$k
+  set rname [lindex $row 0]
+  set body [lindex $row 1]
+  set rail [expr {$body in {vdd vss} ? $body : ""}]
+  set up_extra [expr {[lindex $below 0] eq "BANK" ? $bank_extra : {}}]
+  set down_extra [expr {$rname eq "BANK" ? $cmfb_cap_nets : {}}]
+  set nets [channel_nets $below $row $up_extra $down_extra]
+  set channel_top [open_channel $chan $level_top $nets $rail]
+  if {$rail ne ""} { lappend rails [list $chan $rail] }
+  if {[lindex $below 0] eq "BANK"} {
+    wire_bank $chan_below $chan
+  } elseif {$below ne ""} {
+    foreach name [row_devices $below] { wire_mos $name $chan_below $chan [lindex $below 1] }
+  }
+  if {$row eq ""} break
+  if {$rname eq "BANK"} {
+    set level_top [place_bank $channel_top]
+  } else {
+    set level_top [place_row $row $channel_top]
+  }
+  set below $row; set chan_below $chan
+  incr k
 }
 
 # TRUNKS
 # A net on more than one channel, and each supply, gets a metal4 trunk in the street
-# on its side; vdd and vss also reach every row rail there.
+# on its side; vdd and vss also reach every row rail there.  The streets run beside the
+# transistor rows and over the bank's outer serpentines.
 set half 0
-foreach inst [array names bbox] {
+foreach inst [array names info] {
   lassign $bbox($inst) x1 y1 x2 y2
   set half [expr {max($half, abs($x1), abs($x2))}]
 }
@@ -604,8 +620,9 @@ foreach key [array names span] {
   dict lappend trunk_nets $net $chan
 }
 foreach {chan net} [join $rails] { dict lappend trunk_nets $net rail:$chan }
-set next(left) [expr {-$street}]; set next(right) $street
-foreach net [lsort [dict keys $trunk_nets]] {
+# the half of the trunks whose tracks lie further left go to the left street
+set order {}
+foreach net [dict keys $trunk_nets] {
   set stops [dict get $trunk_nets $net]
   if {[llength $stops] < 2} continue
   set sum 0; set n 0
@@ -614,7 +631,14 @@ foreach net [lsort [dict keys $trunk_nets]] {
     lassign $span($chan,$net) a b
     set sum [expr {$sum + $a + $b}]; incr n 2
   }
-  set side [expr {$n && $sum/$n < 0 ? "left" : "right"}]
+  lappend order [list $net [expr {$n ? $sum/$n : 0}]]
+}
+set order [lsort -real -index 1 $order]
+set next(left) [expr {-$street}]; set next(right) $street
+foreach entry $order {
+  set net [lindex $entry 0]
+  set stops [dict get $trunk_nets $net]
+  set side [expr {[lsearch $order $entry] < [llength $order]/2 ? "left" : "right"}]
   set x $next($side)
   set next($side) [expr {$x + ($side eq "left" ? -1 : 1)*$trunk_pitch}]
   set ys {}
@@ -664,7 +688,7 @@ foreach net {vdd vss} {
 }
 
 select top cell
-puts "aegna_core: [format %.1f [expr {2*$half}]] um wide"
+puts "aegna_core: rows [format %.1f [expr {2*$half}]] um wide, streets to [format %.1f $next(right)] um"
 save aegna_core
 gds write aegna_core.gds
 quit -noprompt
