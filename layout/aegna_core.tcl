@@ -1,7 +1,8 @@
 # DEVICE SIZES
 # name  kind  W  L  nf  {drain gate source body}   (W is the schematic's total width)
-# The common-mode actuator devices (M0b M0f Mtg Mf1 Mf2 Mo, Mfx Nhr Mhr Nq Nql) may still
-# be resized: their rows leave room for it.
+# The common-mode actuator devices (M0b M0f Mtg Mf1 Mf2 Mo, Mfx Nhr Mhr Nq Nql) may still be
+# resized.  Rows are packed from this table, so a new size is one edit here.
+# aegna_ota first, then aegna_cmfb, whose switches Mz1..Mz4 are Nz1 Pz2 Nz3 Nz4 here.
 set devices {
   M0    pfet_01v8_lvt   7    2    7  {ts vbp vdd vdd}
   M0b   pfet_01v8_lvt   2    2    2  {tsb tg vdd vdd}
@@ -141,6 +142,7 @@ set rows {
   I1   -    {}                              {}                 {}
   I2   -    {}                              {}                 {}
 }
+# I1 and I2 are filled from input_rows.
 set gap 1.5          ;# between cells: keeps nwells of different nets apart
 set track_pitch 0.6
 set trunk_pitch 0.9
@@ -226,12 +228,12 @@ proc groups {rects} {
   return $out
 }
 
-# A generator cell, then put with its lower left corner at (x, y); the frame
-# {def dx dy flip ysum} maps the cell's own coordinates onto the layout.
+# generate makes a kit cell aside and returns its size; put moves it to (x, y), lower left,
+# and keeps the frame {def dx dy flip ysum} that maps the cell's coordinates onto the layout.
 proc generate {inst device params {flip 0}} {
   set p [sky130::${device}_defaults]
   foreach {k v} $params { dict set p $k $v }
-  # a fresh spot each time: Magic drops an identical cell dropped on top of another
+  # a fresh spot each time, because Magic refuses an identical cell on top of another
   set x [expr {[incr ::generated] * 200.0}]
   setbox $x -3000 $x -3000
   magic::gencell sky130::$device $inst {*}$p
@@ -313,8 +315,8 @@ foreach letters $input_rows rname $rowname {
   }
   set info(${rname}dl) [list sky130_fd_pr__$dkind [expr {double($dw)/$dnf}] $dl $dnf {tsb tsb tsb tsb}]
   set info(${rname}dr) $info(${rname}dl)
-  set half [expr {[llength $names]/2}]
-  set inputs($rname) [list [concat ${rname}dl [lrange $names 0 $half-1]] [concat [lrange $names $half end] ${rname}dr]]
+  set n [expr {[llength $names]/2}]
+  set inputs($rname) [list [concat ${rname}dl [lrange $names 0 $n-1]] [concat [lrange $names $n end] ${rname}dr]]
 }
 set floor {}
 foreach {rname body left centre right} $rows {
@@ -322,15 +324,19 @@ foreach {rname body left centre right} $rows {
   lappend floor [list $rname $body $left $centre $right]
 }
 
-# Gates taken from the bottom pads down to the channel below (long channels only).
+# Gates taken from the bottom pads down to the channel below (long gates only, whose pads
+# are far enough from the stripes' drops).
 set gate_down {Mtg Mc10 Mc9 M10 M9 M14 M13 Nh1 Nh2 Mpr Mr1 Mr2 Mr3 Mr4}
-# Short channels: the two stripes are too close for two via stacks side by side.
+# Short gates: the two stripes are too close for two via stacks side by side, so each
+# stripe's drop is moved aside on metal2.
 proc jogged {name} { expr {[lindex $::info($name) 2] < 0.3} }
 
 proc row_devices {row} { lassign $row rname body left centre right; concat $left $centre $right }
 proc nets_of {name} { lindex $::info($name) 4 }
 
 # Nets each channel needs, from the row below (gates up) and the row above (the rest).
+# Nets reached only from below get the lowest tracks and those reached only from above the
+# highest, so that drops coming from the two sides do not overlap.
 proc channel_nets {below above {from_below {}} {from_above {}}} {
   if {$below ne ""} {
     foreach name [row_devices $below] {
@@ -420,6 +426,8 @@ proc wire_mos {name below above rail} {
   } else {
     set pads $::toppads($name); set chan $above
   }
+  # both rows of gate pads strapped, the unused row too: alone, its pads are under the
+  # minimum metal1 area
   foreach row_of_pads [list $::toppads($name) $::botpads($name)] {
     lassign [lindex $row_of_pads 0] px1 py1; lassign [lindex $row_of_pads end] - - px2 py2
     rect metal1 [expr {min($px1, ($px1+$px2)/2 - 0.2)}] $py1 [expr {max($px2, ($px1+$px2)/2 + 0.2)}] $py2

@@ -79,7 +79,7 @@ feedforward zero at 245 kHz, mirror poles fp3 = 419 kHz and fp4 = 192 kHz.
 ## Commands
 
 The tools the project needs are on the machine: xschem, ngspice, Yosys (with
-read_slang), Icarus Verilog, python3 with NumPy, the sky130A kit under PDK_ROOT, and
+read_slang), Icarus Verilog, Magic, python3 with NumPy, the sky130A kit under PDK_ROOT, and
 `signoff`, the project's sign-off command (`signoff help`); only its last line
 SIGNOFF PASS means signed off.
 
@@ -92,6 +92,11 @@ SIGNOFF PASS means signed off.
   `signoff run` on every configuration, the pending list):
 
       bash .ci/run
+
+- The drawn core (layout/aegna_core.tcl, Magic): DRC, LVS, extraction and its open-loop
+  gain on the extracted netlist (picture in doc/aegna_core_layout.png):
+
+      make layout && signoff run signoff/aegna_core.toml
 
 While designing: `make sim BENCH=ac CORNER=tt` runs one bench at one corner;
 `make sim BENCH=seq_smoke CORNER=ff_hot` runs the sequencer alone and prints its clock

@@ -245,3 +245,52 @@ vcm. Figures are pseudores unless named, at tt, ss_cold, ff_hot and the five cro
 32. **Concurrent `signoff sim` runs of one configuration overwrite each other's
     folders.** Crossing results were corrupt until rerun one at a time; runs that must
     go side by side take their own `--out`.
+
+## Core layout (aegna_core)
+
+layout/aegna_core.tcl drives Magic: the kit's device generators placed in rows, one
+metal2 track per net in the channel between two rows, metal3 drops from every source
+and drain stripe down to the channel below and from every gate up to the channel above,
+metal4 trunks in a street on each side for nets that reach more than one channel, and
+an m1 rail under each vdd or vss row for the guard rings. From the bottom: the CMFB rows
+(own-well pfets, nfets, two pfet rows), the resistor bank with the CMFB capacitors over
+its lower half and Cc1, Cc2 over its upper half, the folding mirror, the second stage,
+the bias pfets, and the two input rows. The six inputs of each side are 16 units of
+W = 25 um (nf 5) in two rows, F B A D C A B E over E A B C D B A F, every device's
+centroid at the array's centre, with a dummy at each row end tied to tsb. Every pair of
+devices sits mirror-symmetric about the vertical axis.
+
+Results of `signoff run signoff/aegna_core.toml` (DRC clean in Magic and KLayout, LVS
+99 devices and 13 ports, wiring 2246 fF, 43 248 um2 against the plan's 30 000 um2):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| core_ol a0_db, extracted | 97.75 | 95.96 | 93.28 |
+| core_ol a0_db, schematic | 97.77 | 96.47 | 91.46 |
+| core_ol gbw_ol_hz, extracted | 325 k | 263 k | 383 k |
+| core_ol gbw_ol_hz, schematic | 339 k | 306 k | 362 k |
+
+- **GBW at ss_cold falls 14% in the extracted netlist.** Without any wiring
+  capacitance the extracted core still gives 273 kHz (scratch deck of the ss_cold run
+  with the C lines removed), and its supply current is 461 nA against 514 nA from the
+  schematic. Magic extracts every finger as its own device, and a diode-connected
+  pfet_01v8_lvt L = 2 at 96 nA and 0 C needs 5 mV more Vsg as seven W = 1 devices than
+  as one W = 7, nf = 7 device (scratch deck), so the tail and current sources,
+  mirrored from aegna_bias's schematic devices, carry less. The wiring costs the other
+  4% (outp, outn 216 fF; o1p, o1n 131 fF, most of it coupling between 0.6 um tracks).
+  The row on the core gates a0 only; the plan's 300 kHz GBW at every corner is not met
+  by the extracted core at ss_cold until the bias block is drawn and extracted the same
+  way.
+- **Stale top cell.** Magic's `load` of an existing name reads the last build's .mag,
+  and the script painted over it: the first extraction showed shorts between nets that
+  no longer touched. Fix: the script deletes aegna_core.mag first.
+- **Instance frame.** A generated MOS carries a FIXED_BBOX 0.265 um inside its well,
+  while Magic places and moves cells by their painted extent; terminals computed from
+  FIXED_BBOX missed their stripes, and on the L = 0.15 um switches a gate via landed on
+  the drain (LVS: pd shorted to outp, o1p, cmc, h, w). Fix: the frame comes from the
+  painted extent.
+- **Generator limits.** cap_mim_m3_1 clamps w and l to 30 um unless wmax and lmax are
+  raised (Cc is 33 um); snake res_high_po cells have no mcon, so the script adds one on
+  each end. A bent resistor of 40 legs of 87.5 um extracts as L = 3499.35 um.
+- **Short gates.** The two stripes of an L = 0.15 um device are 0.44 um apart, too
+  close for two metal3 drops; each stripe's drop is moved 0.5 um aside on metal2.
