@@ -1,6 +1,7 @@
 # Aegna build, simulation and sign-off.
 #   make netlist                 xschem netlists of the leaf blocks into build/netlist
 #   make layout                  the core's layout (Magic) into build/layout/aegna_core.gds
+#   make picture                 doc/aegna_core_layout.png from that GDS (KLayout's Python)
 #   make seq                     the sequencer: RTL bench, Yosys to sky130_fd_sc_hd, SPICE
 #   make sim BENCH=ac CORNER=tt  one bench at one corner (signoff sim)
 #   make main                    the whole channel at typical (tran bench, tt)
@@ -24,7 +25,7 @@ CROSSINGS := sf_0v9_0c,fs_0v9_70c,ff_0v9_70c,ss_0v9_0c_low,ff_1v1_70c_high
 CROSSING_BENCHES := otaeq pseudores ac stab seq_smoke
 JOBS ?= 2
 
-.PHONY: all netlist seq layout sim main signoff test crossings mismatch clean
+.PHONY: all netlist seq layout picture sim main signoff test crossings mismatch clean
 all: netlist seq
 
 netlist: $(NETLISTS)
@@ -56,6 +57,11 @@ build/layout/aegna_core.gds: layout/aegna_core.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { grep -i error build/layout/magic.log | grep -v timestamp | tail -5; echo "magic wrote no $@"; exit 1; }
+
+# KLayout's Python module lives in the EDA image's own interpreter
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+picture: build/layout/aegna_core.gds
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/aegna_core_layout.png 1000
 
 sim: netlist seq
 	signoff sim signoff/aegna.toml $(BENCH) --corner $(CORNER)
