@@ -363,7 +363,6 @@ proc channel_nets {below above {from_below {}} {from_above {}}} {
 # A channel holds one metal2 track per net; drops are metal3 from a device up or down to
 # the track of their net.  span(channel,net) keeps each track's extent.
 proc open_channel {chan y nets rail} {
-  set ::channels($chan) $nets
   set ::rail_net($chan) $rail
   set t [expr {$y + 1.2}]
   foreach net $nets {
@@ -662,7 +661,6 @@ foreach entry $order {
     lappend ys $y
   }
   vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-  set trunk_x($net) $x
 }
 
 # TRACKS AND RAILS
@@ -690,7 +688,7 @@ foreach net {gp gn outp outn vcm vbp vbpc vbnc vbcm pd pd_b} {
   port index [incr index]
 }
 foreach net {vdd vss} {
-  set chan [lindex [lsearch -all -inline -index 1 [join [lmap r $rails { list $r }]] $net] 0 0]
+  set chan [lindex [lsearch -inline -index 1 $rails $net] 0]
   port_label $net metal1 [lindex $rail_ends 0] $rail_y($chan)
   port index [incr index]
 }
