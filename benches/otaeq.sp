@@ -26,7 +26,12 @@ Vpdb pdbd 0 {vdd}
 Rpd pdd pd 1k
 Rpdb pdbd pd_b 1k
 xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcm vdd 0 aegna_bias
-xcore gpc gnc outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd 0 aegna_core
+* the core as drawn in the schematic, so that its devices can be probed by name
+.subckt otaeq_core gp gn outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd vss
+xota gp gn outp outn cmc vbp vbpc vbnc pd pd_b vdd vss aegna_ota
+xcmfb outp outn vcm cmc vbcm pd pd_b vdd vss aegna_cmfb
+.ends otaeq_core
+xcore gpc gnc outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd 0 otaeq_core
 Lfp outp gpc 1e12
 Lfn outn gnc 1e12
 Cxp gpc xp 1

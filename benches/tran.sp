@@ -42,8 +42,7 @@ xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b vdd2 0 aegna_afe
 .control
 set num_threads=1
 save v(vdd) v(outp2) v(outn2) v(en) v(ready) v(outp) v(outn) i(vdd) v(sp) v(sn) v(iref)
-save v(xdut.xafe.gp) v(xdut.xafe.gn) v(xdut.xafe.xcore.xota.o1p) v(xdut.xafe.xcore.xota.o1n)
-save v(xdut.xafe.xcore.cmc) v(xdut.xafe.xcore.xcmfb.u) v(xdut.xafe.xcore.xota.ts)
+save v(xdut.xafe.gp) v(xdut.xafe.gn)
 op
 let fdm = v(outp2) - v(outn2)
 let fcm = (v(outp2) + v(outn2)) / 2
@@ -60,7 +59,8 @@ echo "iref_v $&viref" >> tran_scalars.txt
 let vin = v(sp) - v(sn)
 let ivdd = i(vdd)
 wrdata tran_wave.txt v(en) v(ready) v(outp) v(outn) ivdd vin
-* inner nodes for the design notes (not figures): OTA inputs, stage-1 outputs, CMFB
-wrdata tran_inner.txt v(xdut.xafe.gp) v(xdut.xafe.gn) v(xdut.xafe.xcore.xota.o1p) v(xdut.xafe.xcore.xota.o1n) v(xdut.xafe.xcore.cmc) v(xdut.xafe.xcore.xcmfb.u) v(xdut.xafe.xcore.xota.ts)
+* OTA inputs for the design notes (not figures); nodes inside the core are named
+* differently in its extracted netlist, so none is written
+wrdata tran_inner.txt v(xdut.xafe.gp) v(xdut.xafe.gn)
 .endc
 .end

@@ -56,7 +56,8 @@ set devices {
   MA2   pfet_01v8_lvt   4    1    1  {cmc vcm ta ta}
   Ns    nfet_01v8_lvt   4    0.5  2  {s s vss vss}
   Nr    nfet_01v8_lvt   4    0.5  2  {cmc cmc vss vss}
-  Mfx   pfet_01v8_lvt   1    4    1  {cmc vbcm vdd vdd}
+  Mfx   pfet_01v8_lvt   4    4    4  {fxs vbcm vdd vdd}
+  Mfs   pfet_01v8_lvt   1    0.5  1  {cmc wb fxs vdd}
   Mts1  pfet_01v8_lvt   0.42 20   1  {tb1 vbcm vdd vdd}
   MA3   pfet_01v8_lvt   2    4    1  {h outp tb1 tb1}
   MA4   pfet_01v8_lvt   2    4    1  {hd vcm tb1 tb1}
@@ -65,10 +66,12 @@ set devices {
   MA6   pfet_01v8_lvt   2    4    1  {hd vcm tb2 tb2}
   Nh1   nfet_01v8_lvt   1.2  6    1  {hd hd vss vss}
   Nh2   nfet_01v8_lvt   1.2  6    1  {h hd vss vss}
-  Nq    nfet_01v8_lvt   4    0.5  1  {cmc h nqs vss}
+  Nqw   nfet_01v8_lvt   1    0.5  1  {cmc w nqd vss}
+  Nq    nfet_01v8_lvt   4    0.5  1  {nqd h nqs vss}
   Nql   nfet_01v8_lvt   16   0.5  4  {nqs hr vss vss}
-  Mhr   pfet_01v8_lvt   1    4    1  {hr vbcm vdd vdd}
-  Nhr   nfet_01v8_lvt   4    0.5  1  {hr hr vss vss}
+  Mhr   pfet_01v8_lvt   4    4    4  {hr vbcm vdd vdd}
+  Nhr   nfet_01v8_lvt   4    0.5  1  {hr hr nhs vss}
+  Nhl   nfet_01v8_lvt   16   0.5  4  {nhs hr vss vss}
   Mhs   nfet_01v8_lvt   1    0.5  1  {h wb hr vss}
   Mx3   nfet_01v8_lvt   2    0.5  1  {pr cmc vss vss}
   Mpr   pfet_01v8_lvt   1    4    1  {pr pr vdd vdd}
@@ -120,7 +123,7 @@ set capacitors {
   Cc2 33 {o1n outn}
   Ca1 14 {ocm outp}
   Ca2 14 {ocm outn}
-  Ch  20 {h vss}
+  Ch  40 {h vss}
   Cw  10 {w vss}
 }
 
@@ -131,8 +134,8 @@ set capacitors {
 # BANK is the resistor bank with the capacitors over it.
 set rows {
   CW   -    {Mr2 Mr1 MA3 MA4 MA1}           {}                 {MA2 MA6 MA5 Mr4 Mr3}
-  CN   vss  {Ns Nh1}                        {Nq Nql Nhr Mhs Mx3 Mx1 Mwi2 Nz1 Nz3 Nz4} {Nh2 Nr}
-  CP1  vdd  {Mts1 Mup1}                     {Mt Mfx Mhr Mpr Mwc Mw Mwi1 Mwk Pz2} {Mup2 Mts2}
+  CN   vss  {Ns Nh1}                        {Nqw Nq Nql Nhr Nhl Mhs Mx3 Mx1 Mwi2 Nz1 Nz3 Nz4} {Nh2 Nr}
+  CP1  vdd  {Mts1 Mup1}                     {Mt Mfx Mfs Mhr Mpr Mwc Mw Mwi1 Mwk Pz2} {Mup2 Mts2}
   CP2  vdd  {}                              {Mu Mwl}           {}
   BANK -    {}                              {}                 {}
   NB   vss  {Mc4 Mb4 Ma4 Md1}               {}                 {Md2 Ma3 Mb3 Mc3}

@@ -196,13 +196,15 @@ def cmfb():
             "Ns, Nr: sense and reference diodes (2/0.5 units, short for a low capacitance on cmc: the cmc pole sits\n"
             "near 200 kHz). Mfx (four units) adds a fixed current to Nr that the slow path takes back through Nq. With the\n"
             "slow path at its limit (output common mode high, Nq off), Nr and the actuators carry about five times their\n"
-            "nominal current. With one unit (2 times), a mismatch sample at tt held the outputs at 0.75 V with h at vss.")
+            "nominal current. With one unit (2 times), a mismatch sample at tt held the outputs at 0.75 V with h at vss.\n"
+            "While the start-up one-shot runs, Mfs opens Mfx and Nqw opens Nq, so cmc carries MA2 alone, the nominal.")
     s.fet("Mt", PF, "ta", "vbcm", "vdd", "vdd", 2, 4, 2)
     s.fet("MA1", PF, "s", "ocm", "ta", "ta", 4, 1)
     s.fet("MA2", PF, "cmc", "vcm", "ta", "ta", 4, 1)
     s.fet("Ns", NF, "s", "s", "vss", "vss", 4, 0.5, 2)
     s.fet("Nr", NF, "cmc", "cmc", "vss", "vss", 4, 0.5, 2)
-    s.fet("Mfx", PF, "cmc", "vbcm", "vdd", "vdd", 4, 4, 4)
+    s.fet("Mfx", PF, "fxs", "vbcm", "vdd", "vdd", 4, 4, 4)
+    s.fet("Mfs", PF, "cmc", "wb", "fxs", "vdd", 1, 0.5)
 
     s.group("SLOW PATH\n"
             "Differential-difference pairs MA3/MA4 (outp against vcm) and MA5/MA6 (outn against vcm), tails Mts1/Mts2\n"
@@ -211,11 +213,12 @@ def cmfb():
             "The pairs see the outputs themselves, so the loop's DC never runs through ocm. Under a full-scale tone they\n"
             "saturate symmetrically and the integrator still drives their cycle average, so the DC common mode, to vcm;\n"
             "Nh1/Nh2 are sized so that hd sits at h, or DIBL in the saturated pairs would move the common mode.\n"
-            "While the start-up one-shot runs (wb high), Mhs holds h on hr, the gate of the diode Nhr (Nq's twin) fed by\n"
-            "Mhr (Mfx's twin): Nq then takes exactly Mfx, the nominal take, so the integrator only trims from there and\n"
-            "settles within the reset phase. Nql (four Nhr units) lets Nq take all of Mfx and MA2, so cmc can fall to zero.\n"
-            "Ch grew with Nq's nominal current (four times), so the slow path's unity gain stays a decade under the\n"
-            "fast loop's crossover: at 0.8 pF the reset-mode common-mode margin fell to 14 deg at ff_hot.")
+            "While the start-up one-shot runs (wb high), Mhs charges h to hr, the gate of Nhr and Nhl (twins of Nq and Nql)\n"
+            "fed by Mhr (a twin of Mfx), so that Nq takes exactly Mfx once the one-shot ends and the integrator only trims\n"
+            "from there. Ch's charge comes through hr, so Nq stays open until then. Nql (four Nhr units) lets Nq take all of\n"
+            "Mfx and MA2, so cmc can fall to zero. Ch grew with Nq's nominal current (four times), so the slow path's unity\n"
+            "gain stays a decade under the fast loop's crossover: at 0.8 pF the reset-mode common-mode margin fell to\n"
+            "14 deg at ff_hot.")
     for k, (out, tail) in enumerate((("outp", "tb1"), ("outn", "tb2"))):
         s.fet("Mts%d" % (k + 1), PF, tail, "vbcm", "vdd", "vdd", 0.42, 20)
         s.fet("MA%d" % (3 + 2 * k), PF, "h", out, tail, tail, 2, 4)
@@ -223,10 +226,12 @@ def cmfb():
     s.fet("Nh1", NF, "hd", "hd", "vss", "vss", 1.2, 6)
     s.fet("Nh2", NF, "h", "hd", "vss", "vss", 1.2, 6)
     s.cap("Ch", "h", "vss", 40, 40)
-    s.fet("Nq", NF, "cmc", "h", "nqs", "vss", 4, 0.5)
+    s.fet("Nqw", NF, "cmc", "w", "nqd", "vss", 1, 0.5)
+    s.fet("Nq", NF, "nqd", "h", "nqs", "vss", 4, 0.5)
     s.fet("Nql", NF, "nqs", "hr", "vss", "vss", 16, 0.5, 4)
     s.fet("Mhr", PF, "hr", "vbcm", "vdd", "vdd", 4, 4, 4)
-    s.fet("Nhr", NF, "hr", "hr", "vss", "vss", 4, 0.5)
+    s.fet("Nhr", NF, "hr", "hr", "nhs", "vss", 4, 0.5)
+    s.fet("Nhl", NF, "nhs", "hr", "vss", "vss", 16, 0.5, 4)
     s.fet("Mhs", NF, "h", "wb", "hr", "vss", 1, 0.5)
 
     s.group("START-UP AID\n"
