@@ -36,7 +36,7 @@ xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcmb vdd 0 aegna_bias
 xcore gpc gnc outp outn vcmc vbp vbpc vbnc vbcm pd pd_b vdd 0 aegna_core
 xinp inp gpn outp vcmb vbn pd rst_a rst_a_b vdd 0 aegna_input
 xinn inn gnn outn vcmb vbn pd rst_a rst_a_b vdd 0 aegna_input
-xwires gpn gnn outp outn vbn vcmb pd pd_b rst_a rst_a_b 0 aegna_afe_wires
+xwires gpn gnn outp outn vbp vbpc vbn vbnc vbcm vcmb pd pd_b rst_a rst_a_b 0 aegna_afe_wires
 Vxp gpc gpn dc 0 ac 0
 Vxn gnc gnn dc 0 ac 0
 Vxc vcmc vcmb dc 0 ac 0

@@ -11,17 +11,20 @@ xcore gp gn outp outn vcm vbp vbpc vbnc vbcm pd pd_b vdd vss aegna_core
 * inp drives gp, whose feedback goes to outp: the channel is inverting, |gain| = Cin/Cf
 xinp inp gp outp vcm vbn pd rst_a rst_a_b vdd vss aegna_input
 xinn inn gn outn vcm vbn pd rst_a rst_a_b vdd vss aegna_input
-xwires gp gn outp outn vbn vcm pd pd_b rst_a rst_a_b vss aegna_afe_wires
+xwires gp gn outp outn vbp vbpc vbn vbnc vbcm vcm pd pd_b rst_a rst_a_b vss aegna_afe_wires
 .ends aegna_afe
 
-* Estimated wire loads (to vss) of the links between blocks, from the planned floorplan:
-* inputs beside the core, control lines from the sequencer (about 100 um). The bias lines
-* vbp, vbpc, vbnc and vbcm run inside the drawn core, whose extraction holds them.
-.subckt aegna_afe_wires gp gn outp outn vbn vcm pd pd_b rst_a rst_a_b vss
+* Estimated wire loads (to vss), from the planned floorplan: inputs sit beside the core,
+* bias lines run across the core, control lines run from the sequencer (about 100 um).
+.subckt aegna_afe_wires gp gn outp outn vbp vbpc vbn vbnc vbcm vcm pd pd_b rst_a rst_a_b vss
 cw_gp gp vss 15f
 cw_gn gn vss 15f
 cw_outp outp vss 25f
 cw_outn outn vss 25f
+cw_vbp vbp vss 20f
+cw_vbpc vbpc vss 20f
+cw_vbnc vbnc vss 20f
+cw_vbcm vbcm vss 10f
 cw_vcm vcm vss 10f
 cw_vbn vbn vss 20f
 cw_pd pd vss 20f

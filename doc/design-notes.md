@@ -334,3 +334,44 @@ Results of `signoff run signoff/aegna_core.toml` (DRC clean in Magic and KLayout
   each end. A bent resistor of 40 legs of 87.5 um extracts as L = 3499.35 um.
 - **Short gates.** The two stripes of an L = 0.15 um device are 0.44 um apart, too
   close for two metal3 drops; each stripe's drop is moved 0.5 um aside on metal2.
+
+## Core, extracted
+
+With the drawn core in the channel, stab reads the reset-mode loops well under the
+limit, while the recording-mode loops keep their margin. The schematic figures are from
+`signoff sim stab` on the same sources; the extracted ones from the full run.
+
+38. **Reset-mode differential loop rings on the extracted core.** Symptom: rst_dm_pm_deg
+    -6.2 deg at ss_cold and -19.7 deg at ff_hot (schematic 58.8 and 52.6 deg); the loop
+    gain shows a notch and a phase fall of about 100 deg between 60 and 150 kHz, and the
+    recording-mode loop, which crosses at 3 to 4 kHz, shows the same notch far under its
+    crossover (97 deg). Cause: the folding mirror's flipped-voltage follower. Its input
+    node ea looks inductive above a few kHz (the loop through Md1, about 1 nA, and the
+    mirror gates on da integrates), so with the capacitance on ea it resonates near
+    100 kHz, where the reset-mode loop (feedback factor near one) crosses. The
+    extraction adds about 75 fF to each ea (26 fF from ea1 to ea2 on neighbouring tracks,
+    18 fF to ts) and splits every finger into its own device, which shifts the mirrored
+    currents: removing all wiring capacitance from the extracted deck at ff_hot gives
+    44.5 deg, removing only the capacitance of ea, da and the folding nodes 47.8 deg.
+    Attempts, each on the extracted stab deck at ff_hot and ss_cold, none enough:
+    - Ib four times larger (Mib, Mxb, Mxc): -9.5 deg at ff_hot.
+    - A series resistor in the reset path (0.3, 1, 3 MOhm): 38 to 44 deg differential
+      at ff_hot, 19 to 31 deg with the 100 Ohm electrode; the resistor's own pole costs
+      what the lower crossover gains.
+    - Capacitance or an RC on da, an RC snubber on ea: -14 to 26 deg (a capacitor on ea
+      lowers the resonance further).
+    - A bypass current through Md1 alone (sources into da, sinks at ea, 4 to 20 nA):
+      +50 deg at ss_cold, but at ff_hot the operating point moves to outputs at vss.
+    - A capacitor from ea to da, which makes the mirror a plain diode above the
+      follower's loop bandwidth: 1 pF gives 38.5 deg (ff_hot) and 47.6 deg (ss_cold),
+      with the 100 Ohm electrode 39.7 and 44.3 deg; the recording-mode loop keeps 95 deg.
+    The row stays pending. Next step: the capacitor from ea to da together with ea's
+    wiring kept short and away from the other side's ea, then the remaining margin from
+    a lower reset-mode crossover.
+39. **Reset-mode common-mode loop at ff_hot on the extracted core.** rst_cm_pm_deg 42.6
+    and 40.8 deg (100 kOhm and 100 Ohm electrodes) against 49.9 and 47.9 deg on the
+    schematic, at the same crossover (9 kHz). Not analysed further yet; pending with
+    item 38.
+40. **The extracted GBW at ss_cold.** core_ol reads 263 kHz against 306 kHz on the
+    schematic (the layout section above); the closed-loop f_high at ss_cold is 2317 Hz
+    on the extracted core against 2639 Hz, still over the 2000 Hz limit.
