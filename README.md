@@ -12,8 +12,12 @@ folded through mirrors of ratios P = 3, m = 2, k = 1, so that
 Gm1 = (m + kP + (P+1)/2) gma1 = 7 gma1, and a feedforward path sized so that
 Gmf = (1 + CL/Cc) Gm1 puts the Miller zero on the second pole.
 
-This is the first circuit: every block as first-cut transistors, simulated from its
-schematic. The model, the sequencer's flow and the drawn core are not built yet.
+Every block is built as transistors and the core (the OTA with its Miller capacitors
+and the common-mode loop) is drawn in Magic. The drawn core is clean in DRC and
+matches in LVS, but with its extracted wiring the amplifier's reset-mode loop has no
+phase margin, so the channel's sign-off still simulates the core's schematic; the
+channel with the extracted core is judged in its own configuration. The real-number
+model, the sequencer's benches and flow, and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -21,67 +25,83 @@ schematic. The model, the sequencer's flow and the drawn core are not built yet.
  inp -Rs-[R1]-|Cin|-+- gp -+                               +- outp -+- 2 pF
                     +-|Cf || Mps || Srst|------------(outp)|        |
                                    +-----------------------+----+   |
-                   gp, gn -------->| aegna_core                 |   |
+                   gp, gn -------->| aegna_core (drawn)         |   |
                                    |  aegna_ota  TSIRFC, Cc x2, |   |
                                    |   feedforward, clamps      |   |
-                                   |  aegna_cmfb  DDA, start-up |   |
+                                   |  aegna_cmfb  capacitive    |   |
+                                   |   average, fast pair, slow |   |
+                                   |   integrator, start-up aid |   |
                                    +-----------------------+----+   |
  inn -Rs-[R1]-|Cin|-+- gn -+                               +- outn -+- 2 pF
                     +-|Cf || Mps || Srst|------------(outn)
- iref --> aegna_bias -- vbp vbpc vbnc vbcm vcm vps --> core, inputs
- clk en rst_n --> aegna_seq -- pd pd_b --> bias, core; rst_a rst_a_b --> Srst; ready
+ iref --> aegna_bias -- vbp vbpc vbnc vbcm vcm vbn --> core, inputs
+ clk en rst_n --> aegna_seq -- pd pd_b --> bias, core, inputs; rst_a rst_a_b --> Srst; ready
 ```
 
-Cin = 100 unit capacitors and Cf = 1 unit of cap_mim_m3_1; R1 (150 kOhm,
-res_high_po) keeps the reset-mode loop stable; Mps is a source-coupled PMOS
-pseudo-resistor with a level-shifted gate; Srst is the reset switch across Cf.
+Cin = 125 unit capacitors and Cf = 1 unit of cap_mim_m3_1; R1 (150 kOhm,
+res_high_po) keeps the reset-mode loop stable behind a low-impedance electrode. Mps
+is a PMOS pseudo-resistor whose gate is set by a current-biased replica referred to
+vcm, with its mid node's signal carried onto the gate by a capacitor. Srst is a
+T-switch whose middle node is held at vcm while open.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/aegna.toml` on the sources
-of this commit (2026-12-24; the run that CI repeats), simulated from the schematics (no
-layout is extracted yet). Corners: tt (1.0 V, 27 C),
-ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C). Only SIGNOFF PASS is signed off;
-this circuit is not: the run ends SIGNOFF OPEN once the pending list holds its open
-rows (the list is in signoff/pending, with each reason). The figures marked * come
-instead from `signoff sim` runs of the whole-circuit benches (tran, startup at each
-corner, pdown at tt) after those benches moved to the default reltol and the tone's
-gain was fitted over its settled cycle; the full run was not repeated after that change.
+The channel's figures come from one run of `make signoff` (every configuration,
+as CI runs it) on commit 9407733, 2026-12-25. Corners: tt (1.0 V, 27 C), ss_cold
+(ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C). "schematic" means every analog block
+simulated from its schematic with junction areas and estimated wire loads;
+"extracted" means the core's extracted netlist from its Magic layout, with the bias
+and input networks from their schematics (configuration aegna_drawn). Only SIGNOFF
+PASS is signed off; the runs end SIGNOFF OPEN, with every open item and its reason in
+signoff/pending.
 
 | row (limit) | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|
-| gain, dB (39.5 to 40.5) | 39.68 | 39.70 | 38.14 | schematic | pending at ff_hot |
-| f_high, Hz (>= 2000) | 2834 | 2377 | 4288 | schematic | met |
-| noise, uVrms 1 Hz-1 kHz (<= 12) | 10.67 | 10.24 | 12.92 | schematic | pending at ff_hot |
-| cmrr at 50 Hz, dB (>= 50, worst of 30 samples at tt) | 69.4 | | | schematic | met |
-| power, nW (<= 650, tt) | 611.4 * | | | schematic | met |
-| power-down current, nA (<= 20, tt) | 0.60 * | | | schematic | met |
-| wake, ms (<= 1) | 0.663 * | 0.663 * | 0.663 * | schematic | met |
-| wake_settled, mV (<= 10) | 0.205 * | 0.332 * | 0.006 * | schematic | met |
-| function_tt, dB (39.5 to 40.5) | 39.42 * | | | schematic | pending |
-| function, dB (39.5 to 40.5) | 39.42 * | 39.63 * | 37.86 * | schematic | pending at tt and ff_hot |
-| dm_stability, deg (>= 45) | 95.4 | 95.5 | 93.5 | schematic | met |
-| cm_stability, deg (>= 45) | 75.2 | 77.3 | 71.3 | schematic | met |
-| reset_stability, deg (>= 45) | 48.3 | 53.6 | 44.4 | schematic | pending at ff_hot |
-| startup, mV (<= 10) | 0.012 * | 0.633 * | 0.006 * | schematic | met |
-| gm_ratio (6.3 to 7.7, tt) | 6.45 | | | schematic | met |
-| ff_zero (0.75 to 1.33, tt) | 0.974 | | | schematic | met |
-| model_fh, seq_bench, seq_reset, flow_* | not built | | | | pending |
-| noise_stretch, uVrms (<= 6, tt; stretch) | 10.67 | | | schematic | missed (stretch) |
-| f_low, Hz (<= 0.5; stretch) | 0.019 | 0.0013 | 49.6 | schematic | missed at ff_hot (stretch) |
-| pseudo_shift, mV (<= 10; project's own row) | not measured | | | schematic | pending |
-| thd, % (<= 1; project's own row) | 4.64 * | 2.61 * | 4.42 * | schematic | pending |
+| gain, dB (39.5 to 40.5) | 39.998 | 39.980 | 39.999 | schematic | met |
+| gain, dB, extracted core | 39.997 | 39.977 | 40.003 | extracted | met |
+| f_high, Hz (>= 2000) | 2947 | 2639 | 3198 | schematic | met |
+| f_high, Hz, extracted core | 2845 | 2317 | 3357 | extracted | met |
+| noise, uVrms 1 Hz to 1 kHz (<= 12) | 7.87 | 7.37 | 8.81 | schematic | met |
+| noise, uVrms, extracted core | 7.90 | 7.65 | 8.56 | extracted | met |
+| cmrr at 50 Hz, dB (>= 50, worst of 30 samples at tt) | 62.3 | | | schematic | met |
+| power, nW (<= 650, tt) | 592.6 | | | schematic | met |
+| power-down current, nA (<= 20, tt) | 0.44 | | | schematic | met |
+| wake, ms (<= 1) | 0.663 | 0.663 | 0.663 | schematic | met |
+| wake_settled, mV (<= 10) | 1.07 | 3.97 | 0.73 | schematic | met |
+| function_tt, dB (39.5 to 40.5) | 39.997 | | | schematic | met |
+| function, dB (39.5 to 40.5) | 39.997 | 39.979 | 40.034 | schematic | met |
+| dm_stability, deg (>= 45) | 98.0 | 98.7 | 97.1 | schematic | met |
+| cm_stability, deg (>= 45) | 72.6 | 76.2 | 66.5 | schematic | met |
+| reset_stability, deg (>= 45) | 54.1 | 58.8 | 47.9 | schematic | met |
+| reset_stability, deg, extracted core | -18.1 | -6.2 | -19.7 | extracted | pending |
+| startup, mV (<= 10) | 0.11 | 1.91 | 0.79 | schematic | met |
+| gm_ratio (6.3 to 7.7, tt) | 6.478 | | | schematic | met |
+| ff_zero (0.75 to 1.33, tt) | 0.871 | | | schematic | met |
+| model_fh, seq_bench, seq_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
+| noise_stretch, uVrms (<= 6, tt; stretch) | 7.87 | | | schematic | missed (stretch) |
+| f_low, Hz (<= 0.5; stretch) | 0.094 | 0.080 | 0.216 | schematic | met |
+| pseudo_shift, mV (<= 10; project's own) | 1.18 | 1.20 | 2.22 | schematic | met |
+| switch_shift, mV (<= 10; project's own) | 3.5e-6 | 2.5e-6 | 0.0016 | schematic | met |
+| thd, % (<= 1; project's own) | 0.032 | 0.079 | 0.183 | schematic | met |
+| core_a0, dB (>= 80; project's own, core alone) | 97.7 | 96.0 | 93.3 | extracted | met |
 
-The technique at tt (otaeq): Gm1/gma1 = 6.45, Gmf/((1 + CL/Cc) Gm1) = 0.974,
-n = 8.2, Cc = 2.59 pF, CL = 2.24 pF, GBW = 311 kHz, second pole 231 kHz against the
-feedforward zero at 245 kHz, mirror poles fp3 = 419 kHz and fp4 = 192 kHz.
+The drawn core is clean in Magic's and KLayout's DRC and matches its schematic in LVS
+(99 devices, 13 ports); it covers 48,658 um2 against the plan's 30,000 um2, with
+2481 fF of extracted wiring. The planted faults are caught: the CMFB's sense polarity
+swapped (the gain row fails at every corner) and a metal2 strap between gp and gn in the
+layout (LVS).
+
+The technique at tt (otaeq, schematic): Gm1/gma1 = 6.48, Gmf/((1 + CL/Cc) Gm1) = 0.871,
+n = 8.34, Cc = 2.18 pF, CL = 2.43 pF, GBW = 339 kHz (abs(A) f at 3 kHz) against
+350 kHz from Gm1/Cc, second pole 203 kHz against the feedforward zero at 269 kHz,
+mirror poles fp3 = 512 kHz and fp4 = 407 kHz, open-loop gain 97.8 dB.
 
 ## Commands
 
 The tools the project needs are on the machine: xschem, ngspice, Yosys (with
-read_slang), Icarus Verilog, Magic, python3 with NumPy, the sky130A kit under PDK_ROOT, and
-`signoff`, the project's sign-off command (`signoff help`); only its last line
-SIGNOFF PASS means signed off.
+read_slang), Icarus Verilog, Magic, KLayout's Python module, python3 with NumPy, the
+sky130A kit under PDK_ROOT, and `signoff`, the project's sign-off command (`signoff
+help`). Its last line SIGNOFF PASS is the only signed-off verdict.
 
 - The main job, the whole channel with its sequencer at typical (the tran bench:
   wake, power, and the gain of a full-scale 100 Hz tone):
@@ -93,26 +113,22 @@ SIGNOFF PASS means signed off.
 
       bash .ci/run
 
-- The drawn core (layout/aegna_core.tcl, Magic): DRC, LVS, extraction and its open-loop
-  gain on the extracted netlist (picture in doc/aegna_core_layout.png):
-
-      make layout && signoff run signoff/aegna_core.toml
-
 While designing: `make sim BENCH=ac CORNER=tt` runs one bench at one corner;
-`make sim BENCH=seq_smoke CORNER=ff_hot` runs the sequencer alone and prints its clock
-counts (ready_edges 22, rst_edges 18).
+`make layout && signoff run signoff/aegna_core.toml` draws the core and checks it
+(DRC, LVS, extraction, its open-loop gain); `make picture` redraws
+doc/aegna_core_layout.png.
 
 Outside CI, two studies write a table of every figure of every run, failed runs with
-their reason, into build/:
+their reason, into build/ (their results are in the design notes):
 
 - the block benches (otaeq, pseudores, ac, stab, seq_smoke) at the process crossings
   sf 0.9 V 0 C, fs 0.9 V 70 C, ff 0.9 V 70 C, ss 0.9 V 0 C with low passives and
-  ff 1.1 V 70 C with high passives (benches/crossings.toml), into build/crossings:
+  ff 1.1 V 70 C with high passives, into build/crossings:
 
       make crossings
 
-- the wake (the tran deck stopped at 2 ms) on 10 fixed-seed mismatch samples at tt
-  (benches/mismatch.toml), into build/mismatch:
+- the wake (the tran deck stopped at 2 ms) on 10 fixed-seed mismatch samples at tt,
+  into build/mismatch:
 
       make mismatch
 
@@ -120,12 +136,12 @@ their reason, into build/:
 
 | folder | content |
 |---|---|
-| xschem/ | leaf schematics and symbols: aegna_ota, aegna_cmfb, aegna_core, aegna_bias, aegna_input |
+| xschem/ | leaf schematics and symbols, typed out by schematics.py and aegna_input_sch.py |
 | netlist/ | hand-written SPICE above the leaves: aegna_afe (bias, core, inputs, wire loads), aegna (afe and sequencer) |
+| layout/ | aegna_core.tcl, the Magic script that draws the core |
 | rtl/, tb/ | the sequencer in SystemVerilog and its en-glitch bench |
-| scripts/ | the sequencer's synthesis (Yosys) and its SPICE writer |
+| scripts/ | the sequencer's synthesis and SPICE writer, the study tables, the layout picture |
 | benches/ | ngspice decks, one per bench, and measure.py, which turns their data into figures |
-| signoff/ | the sign-off configuration, the locked limits copy, the pending list |
-| tests/ | tests of the measurements and scripts; faults/ holds the deliberate-bug patch |
-| docs/ | design notes (each design failure) and the review table |
-| doc/ | the cases of the second review of the plan |
+| signoff/ | the configurations (aegna: the channel; aegna_drawn: the channel with the drawn core; aegna_core: the drawn core alone), the locked limits copy, the pending list |
+| tests/ | tests of the measurements and scripts; faults/ holds the deliberate-bug patches |
+| doc/ | design notes (each design failure), the design review table, the layout picture |

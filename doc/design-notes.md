@@ -300,14 +300,17 @@ W = 25 um (nf 5) in two rows, F B A D C A B E over E A B C D B A F, every device
 centroid at the array's centre, with a dummy at each row end tied to tsb. Every pair of
 devices sits mirror-symmetric about the vertical axis.
 
-Results of `signoff run signoff/aegna_core.toml` (DRC clean in Magic and KLayout, LVS
-99 devices and 13 ports, wiring 2246 fF, 43 248 um2 against the plan's 30 000 um2):
+Results of `signoff run signoff/aegna_core.toml` in the full run of commit 9407733
+(DRC clean in Magic and KLayout, LVS 99 devices and 13 ports, wiring 2481 fF,
+48 658 um2 against the plan's 30 000 um2). The CMFB's later devices (Mfs, Nqw, Nhl, the
+four-unit Mfx and Mhr, Ch of 40 um) went in as edits of the script's device table and
+rows, and moved the area up from 43 248 um2; the area budget is not met.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| core_ol a0_db, extracted | 97.75 | 95.96 | 93.28 |
+| core_ol a0_db, extracted | 97.75 | 95.96 | 93.27 |
 | core_ol a0_db, schematic | 97.77 | 96.47 | 91.46 |
-| core_ol gbw_ol_hz, extracted | 325 k | 263 k | 383 k |
+| core_ol gbw_ol_hz, extracted | 324 k | 262 k | 381 k |
 | core_ol gbw_ol_hz, schematic | 339 k | 306 k | 362 k |
 
 - **GBW at ss_cold falls 14% in the extracted netlist.** Without any wiring
@@ -365,13 +368,77 @@ limit, while the recording-mode loops keep their margin. The schematic figures a
     - A capacitor from ea to da, which makes the mirror a plain diode above the
       follower's loop bandwidth: 1 pF gives 38.5 deg (ff_hot) and 47.6 deg (ss_cold),
       with the 100 Ohm electrode 39.7 and 44.3 deg; the recording-mode loop keeps 95 deg.
-    The row stays pending. Next step: the capacitor from ea to da together with ea's
-    wiring kept short and away from the other side's ea, then the remaining margin from
-    a lower reset-mode crossover.
+    The row stays pending, and the channel's sign-off keeps the core's schematic until
+    it is met; the extracted core's rows are judged in their own configuration (the
+    channel with the drawn core). Next step: the capacitor from ea to da together with
+    ea's wiring kept short and away from the other side's ea, then the remaining margin
+    from a lower reset-mode crossover.
 39. **Reset-mode common-mode loop at ff_hot on the extracted core.** rst_cm_pm_deg 42.6
     and 40.8 deg (100 kOhm and 100 Ohm electrodes) against 49.9 and 47.9 deg on the
-    schematic, at the same crossover (9 kHz). Not analysed further yet; pending with
-    item 38.
+    schematic, at the same crossover (9 kHz). Cause: the wiring on cmc (about 60 fF, of
+    which 14 fF to pd) and tg (about 50 fF, 13 fF of it to outp alone); cmc runs from the
+    CMFB rows across the resistor bank to Mo. Without the capacitance of cmc and tg (and
+    with the 1 pF of item 38) the extracted deck reads 50.7 and 48.7 deg. Fix planned with
+    item 38: Mo beside Nr, so cmc stays inside the CMFB rows.
 40. **The extracted GBW at ss_cold.** core_ol reads 263 kHz against 306 kHz on the
     schematic (the layout section above); the closed-loop f_high at ss_cold is 2317 Hz
     on the extracted core against 2639 Hz, still over the 2000 Hz limit.
+41. **The channel with the extracted core fails its wake.** With the drawn core in the
+    channel's own configuration (a full run of this issue), the reset phase rings: startup
+    err_mv 384 (tt), 2.1 (ss_cold), 454 (ff_hot); tran wake_err_mv 42.5 (tt) and 449
+    (ff_hot, with 5.5 % THD), and at ss_cold the tran bench had not finished after its
+    40 minutes (the extracted netlist runs about three times slower). Cause: item 38.
+    That run is why the channel's configuration keeps the schematic core for now.
+
+## Crossings (make crossings)
+
+`make crossings` on commit 9407733 (schematic core), each block's shortest bench
+once at the five crossings. Misses are listed here and stay open; they are outside CI.
+
+| figure | sf 0.9 V 0 C | fs 0.9 V 70 C | ff 0.9 V 70 C | ss 0.9 V 0 C, low passives | ff 1.1 V 70 C, high passives |
+|---|---|---|---|---|---|
+| ac gain_db | 39.994 | void | void | 40.010 | 39.967 |
+| ac fh_hz | 2997 | void | void | 3427 | 2467 |
+| ac fl_hz | 0.132 | void | void | 0.105 | 0.167 |
+| stab dm / cm / rst, deg | 98.1 / 71.7 / 48.0 | void | void | 97.1 / 75.8 / 51.0 | 98.7 / 67.8 / 49.7 |
+| otaeq gm_ratio | 6.466 | 5.448 | 6.398 | 6.482 | 6.466 |
+| otaeq zp_ratio | 0.918 | 0.780 | 0.848 | 0.842 | 0.908 |
+| otaeq gbw_ol_hz | 345 k | 245 k | 304 k | 389 k | 285 k |
+| otaeq worst headroom, mV | 51.8 (bias Ms1) | -11.7 (CMFB MA3) | 5.0 (Mn7) | 64.1 (bias Ms1) | 4.2 (Mn7) |
+| otaeq tail M0 Vds, mV | 155 | 560 | 476 | 172 | 581 |
+| pseudores r0_tohm | 3.33 | 2.68 | 2.10 | 4.93 | 2.13 |
+| pseudores gshift_abs_mv | 1.17 | 1.95 | 1.83 | 1.43 | 1.45 |
+| pseudores sw_shift_mv | 2.5e-7 | 0.145 | 0.020 | 2.5e-6 | 0.0016 |
+| seq_smoke ready / rst edges | 22 / 18 | 22 / 18 | 22 / 18 | 22 / 18 | 22 / 18 |
+
+Open misses:
+
+42. **ac and stab at fs 0.9 V 70 C and ff 0.9 V 70 C: no solved operating point.**
+    Both runs report "source stepping failed", so the benches refuse their figures.
+    otaeq, which builds the same core at those corners, solves; the difference is the
+    input networks and their pseudo-resistor nodes. Not analysed yet.
+43. **Slow path pair out of headroom at fs 0.9 V 70 C.** The CMFB's MA3 (outp against
+    vcm) sits 11.7 mV inside its saturation limit, and gm_ratio reads 5.45 against the
+    6.3 to 7.7 of the row at tt (the row binds at tt only). Not mended yet.
+44. **Mn7 near triode at 70 C.** 5.0 and 4.2 mV of headroom at ff 0.9 V 70 C and ff 1.1 V
+    70 C (4.3 mV at ff_hot); the cascode's gate line vbnc sits too close to fp. Not mended
+    yet; the gain and its margins at ff_hot are met.
+
+## Mismatch (make mismatch)
+
+`make mismatch` on commit 9407733 (schematic core): the wake (tran to 2 ms) on 10
+fixed-seed mismatch samples at tt, each against its own READY operating point.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wake_err_mv | 2.53 | 1.05 | 1.14 | 4.20 | 1.36 | 1.65 | 1.94 | 1.49 | 1.47 | 1.04 |
+| output offset, mV (READY) | 2.42 | -1.08 | 0.99 | -0.77 | 0.55 | -4.16 | -1.29 | 2.59 | 0.24 | -3.00 |
+| output common mode, V | 0.484 | 0.482 | 0.494 | 0.507 | 0.485 | 0.470 | 0.496 | 0.487 | 0.481 | 0.477 |
+| power, nW | 672 | 711 | 652 | 587 | 526 | 606 | 554 | 581 | 614 | 638 |
+
+Every sample settles within the 10 mV of the wake row (worst 4.20 mV, sample 4).
+
+45. **Power over mismatch.** Three of the ten samples draw more than the 650 nW that the
+    power row allows at typical (672, 711 and 652 nW; 593 nW without mismatch). The row
+    is judged without mismatch, so this is a recorded figure; the spread comes from the
+    bias mirrors' ratios and is the next budget item to look at.
