@@ -52,8 +52,9 @@ as CI runs it) on commit 9407733, 2026-12-25. Corners: tt (1.0 V, 27 C), ss_cold
 simulated from its schematic with junction areas and estimated wire loads;
 "extracted" means the core's extracted netlist from its Magic layout, with the bias
 and input networks from their schematics (configuration aegna_drawn). Only SIGNOFF
-PASS is signed off; the runs end SIGNOFF OPEN, with every open item and its reason in
-signoff/pending.
+PASS is signed off: the drawn core alone (aegna_core) ends SIGNOFF PASS, the channel
+(aegna) and the channel with the drawn core (aegna_drawn) end SIGNOFF OPEN, with every
+open item and its reason in signoff/pending.
 
 | row (limit) | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|
