@@ -1,7 +1,6 @@
 # DEVICE SIZES
 # name  kind  W  L  nf  {drain gate source body}   (W is the schematic's total width)
-# The common-mode actuator devices (M0b M0f Mtg Mf1 Mf2 Mo, Mfx Nhr Mhr Nq Nql) may still be
-# resized.  Rows are packed from this table, so a new size is one edit here.
+# Sizes are the schematic's. Rows are packed from this table, so a new size is one edit here.
 # aegna_ota first, then aegna_cmfb, whose switches Mz1..Mz4 are Nz1 Pz2 Nz3 Nz4 here.
 set devices {
   M0    pfet_01v8_lvt   7    2    7  {ts vbp vdd vdd}

@@ -186,16 +186,16 @@ class Fallback(unittest.TestCase):
 
     def test_solved_log_passes(self):
         # homotopies that failed and then completed are a solved operating point
-        m.check_solved(os.path.join(CASES, "run_solved.log"))
-        copy_case("run_solved.log", self.d, "run.log")
+        m.check_solved(os.path.join(CASES, "run_solved.txt"))
+        copy_case("run_solved.txt", self.d, "run.log")
         rc, fig = run_bench(self.d, "ac")
         self.assertEqual(rc, 0)
         self.assertAlmostEqual(fig["gain_db"], 40.0, delta=0.01)
 
     def test_fallback_log_refused(self):
         with self.assertRaises(m.MeasureError):
-            m.check_solved(os.path.join(CASES, "run_fallback.log"))
-        copy_case("run_fallback.log", self.d, "run.log")
+            m.check_solved(os.path.join(CASES, "run_fallback.txt"))
+        copy_case("run_fallback.txt", self.d, "run.log")
         for bench in ("ac", "pseudores"):
             rc, fig = run_bench(self.d, bench)
             self.assertEqual(rc, 1)
@@ -251,7 +251,7 @@ def tran_case(folder, dm_dev=3e-3, cm_dev=5e-3, tstop=17e-3, thd=0.02):
     np.savetxt(os.path.join(folder, "tran_wave.txt"), np.column_stack(cols))
     with open(os.path.join(folder, "tran_scalars.txt"), "w") as f:
         f.write("vdd 1.0\niref 25e-9\niref_v 0.4\nfin_dm 1e-3\nfin_cm 0.45\n")
-    copy_case("run_solved.log", folder, "run.log")
+    copy_case("run_solved.txt", folder, "run.log")
 
 
 class Tran(unittest.TestCase):
@@ -376,7 +376,7 @@ class CoreOpenLoop(unittest.TestCase):
         d = tempfile.mkdtemp()
         f = np.logspace(-2, 5, 141)
         self.write(d, f, 1e5 / (1 + 1j * f / 3.0))
-        copy_case("run_solved.log", d, "run.log")
+        copy_case("run_solved.txt", d, "run.log")
         rc, fig = run_bench(d, "core_ol")
         self.assertEqual(rc, 0)
         self.assertAlmostEqual(fig["a0_db"], 100.0, delta=0.01)
@@ -386,12 +386,12 @@ class CoreOpenLoop(unittest.TestCase):
         d = tempfile.mkdtemp()
         f = np.logspace(0, 5, 101)
         self.write(d, f, 1e5 / (1 + 1j * f / 3.0))
-        copy_case("run_solved.log", d, "run.log")
+        copy_case("run_solved.txt", d, "run.log")
         self.assertEqual(run_bench(d, "core_ol")[0], 1)
 
     def test_missing_or_garbled_fails(self):
         d = tempfile.mkdtemp()
-        copy_case("run_solved.log", d, "run.log")
+        copy_case("run_solved.txt", d, "run.log")
         self.assertEqual(run_bench(d, "core_ol")[0], 1)
         open(os.path.join(d, "core_a.txt"), "w").write("0.01 1e5 0\n0.1 x 0\n")
         self.assertEqual(run_bench(d, "core_ol")[0], 1)

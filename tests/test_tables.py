@@ -27,7 +27,7 @@ class FigureTable(unittest.TestCase):
         write(os.path.join(runs, "tt_sample_10", "post.log"), "gain_db = 39.70\n")
         write(os.path.join(runs, "tt_sample_2", "run.log"), "out_cm_v = 0.43\n")
         write(os.path.join(runs, "tt_sample_2", "post.log"), "gain_db = 39.71\n")
-        write(os.path.join(runs, "sf", "run.log"), open(os.path.join(CASES, "run_fallback.log")).read())
+        write(os.path.join(runs, "sf", "run.log"), open(os.path.join(CASES, "run_fallback.txt")).read())
         write(os.path.join(runs, "sf", "post.log"), "measure ac: run.log: 'source stepping failed'\n")
 
     def run_script(self, *args):

@@ -263,7 +263,9 @@ res_high_po, and vcm comes from an input-branch replica in the bias block.
     cover the mismatch of what o1 needs (about 8 nA sigma). Fix: Mfx four units, so at
     the limit Nr and the actuators carry about five times their nominal current; the
     nominal take moves to Nq (Mhr, which sets it, now Mfx's twin). Run: `signoff sim cmrr --corner tt
-    --samples 30`: 63.4 to 99.1 dB, every sample in the recording state.
+    --samples 30` on that revision: 63.4 to 99.1 dB, every sample in the recording
+    state; with the start-up hold of item 37, 62.3 to 102.9 dB (full run of commit
+    9407733).
 34. **First try: Mb's whole tail on the loop.** M0b four units and M0f removed, with the
     Mfx change. stab: common-mode margin 55.0, 62.3, 44.0 deg and reset-mode 30.7, 44.6,
     16.7 deg at tt, ss_cold, ff_hot. Reverted to M0b two units beside the fixed M0f.
@@ -284,7 +286,16 @@ res_high_po, and vcm comes from an input-branch replica in the bias block.
     Mfx by nA; the reference branch kept current with the outputs at vss and the
     start-up aid (sense over nine times the reference) never fired. h then slewed on
     the larger Ch. Fix: Mhr the same device as Mfx and Nhr the same as Nq, so the hold
-    take equals Mfx. startup err_mv 0.30, 5.77, 0.72 mV; tran at tt wake_err_mv 4.09.
+    take equals Mfx. startup err_mv 0.30, 5.77, 0.72 mV; tran wake_err_mv 4.09 (tt),
+    5.18 (ff_hot), but 13.17 mV at ss_cold, over the 10 mV of the row.
+    Cause of the ss_cold miss (a 1.6 ms scratch run of that tran deck, h, hr, cmc and the
+    outputs written out): while the one-shot held h on hr, Ch's charge came through hr,
+    so Nq took less than Mfx, cmc sat high and the outputs were pushed to vss until the
+    one-shot ended; Nql in Nq's source and nothing in Nhr's made the hold take 20 %
+    short as well. Fix: Mfs and Nqw open Mfx and Nq while the one-shot runs (cmc then
+    carries MA2 alone, the nominal), and Nhl under Nhr is Nql's twin. The scratch run
+    then read the output common mode 3 mV off its final value at ready. Full run of
+    commit 9407733: startup err_mv 0.11, 1.91, 0.79; wake_settled 1.07, 3.97, 0.73 mV.
 
 ## Core layout (aegna_core)
 
