@@ -5,7 +5,10 @@
 * zp_ratio = Gmf/((1 + CL/Cc) Gm1): Gmf is the short-circuit differential transconductance
 *   from the inputs to the outputs with o1 at AC ground (the feedforward path alone); Cc is
 *   the o1-to-output capacitance and CL the rest of the output's capacitance, both from an
-*   AC current driven into outp (eq. 15).
+*   AC current driven differentially into outp and outn at 30 kHz (eq. 15; the technique's
+*   poles are the differential ones, and the common-mode loop stays out of the reading).
+*   The o1-to-output branch is a series RC (Rz, then Cc): Cc = 1/(w |Im(1/Y)|), and its own
+*   part of the output's susceptance, |Im(Y)|, comes off the total before CL.
 * Also printed: the open-loop DC gain a0_db (at 10 mHz, where the 1 TH ties are open) and the
 * gain-bandwidth as |A(f)| f at 3 kHz, gbw_ol_hz, with o1 and the outputs free; n (I(M13)/I(Mc9)),
 * fp2 = Gm2/(2 pi CL), fz = Gm1 Gm2/(2 pi (Gmf - Gm1) Cc) (eq. 13-14), fp3 and fp4 of eq. 23-24
@@ -52,6 +55,7 @@ Vson outn osn 0
 Cop osp 0 1
 Con osn 0 1
 Iop 0 outp dc 0 ac 0
+Ion 0 outn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -121,19 +125,25 @@ let gm1 = abs((i(vo1p) - i(vo1n)) / (v(gpc) - v(gnc)))
 let gmf = abs((i(vsop) - i(vson)) / (v(gpc) - v(gnc)))
 echo "gm1 $&gm1" >> otaeq_scalars.txt
 echo "gmf $&gmf" >> otaeq_scalars.txt
-* run 2: inputs quiet, outputs free, 1 A AC into outp; o1 still at AC ground
+* run 2: inputs quiet, outputs free, 1 A AC into outp and -1 A into outn; o1 still at AC ground
 alter @vxp[acmag] = 0
 alter @vxn[acmag] = 0
 alter cop = 1e-18
 alter con = 1e-18
 alter @iop[acmag] = 1
-ac lin 1 300k 300k
-let ctot = imag(1 / v(outp)) / (2 * pi * 300e3)
-let ccm = abs(i(vo1p) / v(outp)) / (2 * pi * 300e3)
+alter @ion[acmag] = -1
+ac lin 1 30k 30k
+let w0 = 2 * pi * 30e3
+let yc = i(vo1p) / v(outp)
+let ccm = 1 / (w0 * abs(imag(1 / yc)))
+let clm = imag(1 / v(outp)) / w0 - abs(imag(yc)) / w0
+* measure.py takes CL as ctot - cc
+let ctot = clm + ccm
 echo "ctot $&ctot" >> otaeq_scalars.txt
 echo "cc $&ccm" >> otaeq_scalars.txt
 * run 3: open loop, differential drive, o1 and outputs free: DC gain and |A(f)| f near 3 kHz
 alter @iop[acmag] = 0
+alter @ion[acmag] = 0
 alter co1p = 1e-18
 alter co1n = 1e-18
 alter @vxp[acmag] = 0.5

@@ -2,7 +2,7 @@
 * Prints
 *   ready_ms  en rising at 0.1 ms to ready at 50% vdd
 *   ready_edges, rst_edges  clock rising edges from en to ready and to
-*             rst_a falling (the RTL gives 22 and 18): a miscount shows here
+*             rst_a falling (the RTL gives 28 and 18): a miscount shows here
 *   run_na    mean supply current in READY, 32.768 kHz clock, 16 periods
 *   idle_na   mean supply current with en low and the clock held, the larger
 *             of clk held low and clk held high, each after 0.2 ms settling

@@ -65,7 +65,7 @@ set devices {
   MA6   pfet_01v8_lvt   2    4    1  {hd vcm tb2 tb2}
   Nh1   nfet_01v8_lvt   1.2  6    1  {hd hd vss vss}
   Nh2   nfet_01v8_lvt   1.2  6    1  {h hd vss vss}
-  Nqw   nfet_01v8_lvt   1    0.5  1  {cmc w nqd vss}
+  Nqw   nfet_01v8_lvt   1    0.5  1  {cmc wbb nqd vss}
   Nq    nfet_01v8_lvt   4    0.5  1  {nqd h nqs vss}
   Nql   nfet_01v8_lvt   16   0.5  4  {nqs hr vss vss}
   Mhr   pfet_01v8_lvt   4    4    4  {hr vbcm vdd vdd}
@@ -82,6 +82,8 @@ set devices {
   Mwi1  pfet_01v8_lvt   0.42 4    1  {wb w vdd vdd}
   Mwi2  nfet_01v8       0.42 4    1  {wb w vss vss}
   Mwk   pfet_01v8_lvt   0.42 1    1  {w wb vdd vdd}
+  Mwj1  pfet_01v8       0.42 1    1  {wbb wb vdd vdd}
+  Mwj2  nfet_01v8       0.42 1    1  {wbb wb vss vss}
   Mup1  pfet_01v8_lvt   1    1    1  {outp u vw vdd}
   Mup2  pfet_01v8_lvt   1    1    1  {outn u vw vdd}
   Nz1   nfet_01v8       0.42 0.15 1  {cmc pd vss vss}
@@ -105,25 +107,29 @@ set input_rows {
 set dummy {pfet_01v8_lvt 10 1 2}
 
 # Folding mirror degeneration: res_high_po_0p35 serpentines of 87.5 um legs
-# name  legs  {end end}
+# name  legs  {end end}; Rz1/Rz2 are the zero-setting resistors in series with Cc
 set resistors {
+  Rz1 12 {czp o1p}
   Rc4 40 {rc1 vss}
   Rb4 20 {rb1 vss}
   Ra4 40 {ra1 vss}
   Ra3 40 {ra2 vss}
   Rb3 20 {rb2 vss}
   Rc3 40 {rc2 vss}
+  Rz2 12 {o1n czn}
 }
 set leg 87.5
 
-# MIM capacitors (cap_mim_m3_1): name side {top bottom}
+# MIM capacitors (cap_mim_m3_1): name w l {top bottom}
 set capacitors {
-  Cc1 33 {o1p outp}
-  Cc2 33 {o1n outn}
-  Ca1 14 {ocm outp}
-  Ca2 14 {ocm outn}
-  Ch  40 {h vss}
-  Cw  10 {w vss}
+  Cc1 33 33 {czp outp}
+  Cc2 33 33 {czn outn}
+  Cx1 22 22 {ea1 da1}
+  Cx2 22 22 {ea2 da2}
+  Ca1 14 14 {ocm outp}
+  Ca2 14 14 {ocm outn}
+  Ch  40 40 {h vss}
+  Cw  10 10 {w vss}
 }
 
 # FLOORPLAN
@@ -133,8 +139,8 @@ set capacitors {
 # BANK is the resistor bank with the capacitors over it.
 set rows {
   CW   -    {Mr2 Mr1 MA3 MA4 MA1}           {}                 {MA2 MA6 MA5 Mr4 Mr3}
-  CN   vss  {Ns Nh1}                        {Nqw Nq Nql Nhr Nhl Mhs Mx3 Mx1 Mwi2 Nz1 Nz3 Nz4} {Nh2 Nr}
-  CP1  vdd  {Mts1 Mup1}                     {Mt Mfx Mfs Mhr Mpr Mwc Mw Mwi1 Mwk Pz2} {Mup2 Mts2}
+  CN   vss  {Ns Nh1}                        {Nqw Nq Nql Nhr Nhl Mhs Mx3 Mx1 Mwi2 Mwj2 Nz1 Nz3 Nz4} {Nh2 Nr}
+  CP1  vdd  {Mts1 Mup1}                     {Mwj1 Mt Mfx Mfs Mhr Mpr Mwc Mw Mwi1 Mwk Pz2} {Mup2 Mts2}
   CP2  vdd  {}                              {Mu Mwl}           {}
   BANK -    {}                              {}                 {}
   NB   vss  {Mc4 Mb4 Ma4 Md1}               {}                 {Md2 Ma3 Mb3 Mc3}
@@ -148,6 +154,10 @@ set rows {
 set gap 1.5          ;# between cells: keeps nwells of different nets apart
 set track_pitch 0.6
 set trunk_pitch 0.9
+# Nets of the fast internal nodes keep an empty track (or trunk) on each side: coupling
+# onto ea, da, y and x rings the reset-mode loop, onto cmc and tg the common-mode one
+# (design notes, item 38).
+set spaced {ea1 ea2 da1 da2 yp yn xp xn cmc tg}
 
 # DRAWING PRIMITIVES
 proc um {v} { format %.3fum $v }
@@ -367,9 +377,12 @@ proc channel_nets {below above {from_below {}} {from_above {}}} {
 proc open_channel {chan y nets rail} {
   set ::rail_net($chan) $rail
   set t [expr {$y + 1.2}]
+  set last ""
   foreach net $nets {
+    if {$last ne "" && ($net in $::spaced || $last in $::spaced)} { set t [expr {$t + $::track_pitch}] }
     set ::track($chan,$net) $t
     set t [expr {$t + $::track_pitch}]
+    set last $net
   }
   set top [expr {$t + ($rail ne "" ? 1.2 : 0.6)}]
   set ::rail_y($chan) [expr {$top - 0.6}]
@@ -532,15 +545,16 @@ proc wire_cap {name chan side avoid} {
 # folding mirror takes them.  The Miller capacitors sit over the bank's upper half, next to
 # the second stage; the CMFB's capacitors over its lower half, next to the CMFB.
 set cap_params {}
-foreach {name side nets} $capacitors {
-  dict set cap_params $name [list w $side l $side wmax $side lmax $side]
+foreach {name w l nets} $capacitors {
+  dict set cap_params $name [list w $w l $l wmax $w lmax $l]
   dict set cap_nets_of $name $nets
 }
-set miller_caps {Cc1 Cc2}
+set miller_caps {Cx1 Cc1 Cc2 Cx2}
 set cmfb_caps {Ca1 Ch Cw Ca2}
 set cmfb_cap_nets [concat {*}[lmap name $cmfb_caps { dict get $cap_nets_of $name }]]
 set bank_nets [lsort -unique [concat {*}[lmap {name legs ends} $resistors { set ends }]]]
-set bank_extra [concat [lsearch -all -inline -not $bank_nets vss] o1p outp o1n outn]
+set bank_extra [concat [lsearch -all -inline -not $bank_nets vss] \
+  {*}[lmap name $miller_caps { dict get $cap_nets_of $name }]]
 
 proc place_bank {y} {
   set names {}; set widths {}
@@ -644,12 +658,26 @@ foreach net [dict keys $trunk_nets] {
 }
 set order [lsort -real -index 1 $order]
 set next(left) [expr {-$street}]; set next(right) $street
+set last(left) ""; set last(right) ""
+# the streets run over the bank's outer serpentines: a trunk's landings must keep clear of
+# the metal3 drops from the serpentines' ends
+set bank_xs [lmap e $bank_ends { lindex $e 1 }]
+proc clear_of {x xs min} {
+  foreach a $xs { if {abs($x - $a) < $min} { return 0 } }
+  return 1
+}
 foreach entry $order {
   set net [lindex $entry 0]
   set stops [dict get $trunk_nets $net]
   set side [expr {[lsearch $order $entry] < [llength $order]/2 ? "left" : "right"}]
+  set dir [expr {$side eq "left" ? -1 : 1}]
+  if {$last($side) ne "" && ($net in $spaced || $last($side) in $spaced)} {
+    set next($side) [expr {$next($side) + $dir*$trunk_pitch}]
+  }
   set x $next($side)
-  set next($side) [expr {$x + ($side eq "left" ? -1 : 1)*$trunk_pitch}]
+  while {![clear_of $x $bank_xs 0.8]} { set x [expr {$x + $dir*0.3}] }
+  set next($side) [expr {$x + $dir*$trunk_pitch}]
+  set last($side) $net
   set ys {}
   foreach chan $stops {
     if {[string match rail:* $chan]} {

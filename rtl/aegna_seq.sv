@@ -12,7 +12,7 @@
 //   edge 2      OFF flop (the second synchroniser stage) clears: pd falls,
 //               WAKE starts (HOLD instead while rst_n is low)
 //   edge 2+N_R  rst_a falls (SETTLE)
-//   edge 2+N_R+N_S  ready rises: 22 edges, at most 22 T = 0.67 ms at 32.768 kHz.
+//   edge 2+N_R+N_S  ready rises: 28 edges, at most 28 T = 0.85 ms at 32.768 kHz.
 // From rst_n rising (en high, OFF already clear) the rst_n synchroniser
 // takes the same 2 edges, so ready again comes on edge 2+N_R+N_S.
 //
@@ -31,7 +31,7 @@
 
 module aegna_seq #(
     parameter int unsigned N_R = 16,  // clocks with the input reset closed
-    parameter int unsigned N_S = 4    // clocks for the outputs to settle
+    parameter int unsigned N_S = 10   // clocks for the outputs to settle
 ) (
     input  logic clk,
     input  logic en,

@@ -16,7 +16,7 @@
 module aegna_seq_en_tb;
 
   parameter int N_R = 16;
-  parameter int N_S = 4;
+  parameter int N_S = 10;
   localparam int N_SYNC = 2;  // en (or rst_n) synchroniser edges
   localparam int N_ALL  = N_SYNC + N_R + N_S;
   localparam int K_WAKE   = N_SYNC + N_R / 2;            // an edge in WAKE

@@ -103,7 +103,7 @@ fed by Mhr (a twin of Mfx), so that Nq takes exactly Mfx once the one-shot ends 
 from there. Ch's charge comes through hr, so Nq stays open until then. Nql (four Nhr units) lets Nq take all of
 Mfx and MA2, so cmc can fall to zero. Ch grew with Nq's nominal current (four times), so the slow path's unity
 gain stays a decade under the fast loop's crossover: at 0.8 pF the reset-mode common-mode margin fell to
-14 deg at ff_hot.} -900 -160 0 0 0.15 0.15 {}
+14 deg at ff_hot. At 6.5 pF the start-up one-shot ended with h 0.1 V short, and the outputs stuck at vss.} -900 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 -100 0 0 {name=Mts1 L=20 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -880 -130 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} -920 -100 0 0 {name=l50 lab=vbcm}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 700 -130 0 0 {name=l81 lab=h}
 C {lab_pin.sym} 700 -70 0 0 {name=l82 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=Nqw L=0.5 W=1 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 0 {name=l83 lab=cmc}
-C {lab_pin.sym} 880 -100 0 0 {name=l84 lab=w}
+C {lab_pin.sym} 880 -100 0 0 {name=l84 lab=wbb}
 C {lab_pin.sym} 920 -70 0 0 {name=l85 lab=nqd}
 C {lab_pin.sym} 920 -100 0 0 {name=l86 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=Nq L=0.5 W=4 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -188,7 +188,9 @@ u falls only when the sense branch carries over 9 times the reference, as with t
 Mup1/Mup2 then pull the outputs up, through Mwl (a vbcm current source, about 12 nA) and Mw, which conducts
 only while w is low: Mwc charges Cw for 0.15 to 0.25 ms after power-down ends, and once w passes the
 inverter Mwi1/Mwi2, Mwk latches it to vdd. The aid is a one-shot: it holds no DC state and cannot fight
-the loop later.} -900 140 0 0 0.15 0.15 {}
+the loop later. Mwj1/Mwj2 invert wb into wbb for Nqw, so that Nq and Mfx come back on the same edge: with
+Nqw on the slow w, Nq took Mfx's share for 70 us before Mfs closed, cmc fell to zero and the outputs ran
+to vdd (12 mV of start-up error at ss_cold on the drawn core).} -900 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 200 0 0 {name=Mx3 L=0.5 W=2 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -880 170 0 0 {name=l111 lab=pr}
 C {lab_pin.sym} -920 200 0 0 {name=l112 lab=cmc}
@@ -242,35 +244,45 @@ C {lab_pin.sym} 1120 170 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1080 200 0 0 {name=l150 lab=wb}
 C {lab_pin.sym} 1120 230 0 0 {name=l151 lab=w}
 C {lab_pin.sym} 1120 200 0 0 {name=l152 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 200 0 0 {name=Mup1 L=1 W=1 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 170 0 0 {name=l153 lab=vw}
-C {lab_pin.sym} 1280 200 0 0 {name=l154 lab=u}
-C {lab_pin.sym} 1320 230 0 0 {name=l155 lab=outp}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=Mwj1 L=1 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 170 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 1280 200 0 0 {name=l154 lab=wb}
+C {lab_pin.sym} 1320 230 0 0 {name=l155 lab=wbb}
 C {lab_pin.sym} 1320 200 0 0 {name=l156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=Mup2 L=1 W=1 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l157 lab=vw}
-C {lab_pin.sym} 1480 200 0 0 {name=l158 lab=u}
-C {lab_pin.sym} 1520 230 0 0 {name=l159 lab=outn}
-C {lab_pin.sym} 1520 200 0 0 {name=l160 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mwj2 L=1 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 0 {name=l157 lab=wbb}
+C {lab_pin.sym} 1480 200 0 0 {name=l158 lab=wb}
+C {lab_pin.sym} 1520 230 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 1520 200 0 0 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 200 0 0 {name=Mup1 L=1 W=1 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 0 {name=l161 lab=vw}
+C {lab_pin.sym} 1680 200 0 0 {name=l162 lab=u}
+C {lab_pin.sym} 1720 230 0 0 {name=l163 lab=outp}
+C {lab_pin.sym} 1720 200 0 0 {name=l164 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 200 0 0 {name=Mup2 L=1 W=1 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1920 170 0 0 {name=l165 lab=vw}
+C {lab_pin.sym} 1880 200 0 0 {name=l166 lab=u}
+C {lab_pin.sym} 1920 230 0 0 {name=l167 lab=outn}
+C {lab_pin.sym} 1920 200 0 0 {name=l168 lab=vdd}
 T {POWER-DOWN
 Mz1: cmc to vss (Mo off). Mz2: u to vdd. Mz3: h to vss. Mz4: w to vss, which arms the one-shot.} -900 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 500 0 0 {name=Mz1 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -880 470 0 0 {name=l161 lab=cmc}
-C {lab_pin.sym} -920 500 0 0 {name=l162 lab=pd}
-C {lab_pin.sym} -880 530 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} -880 500 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} -880 470 0 0 {name=l169 lab=cmc}
+C {lab_pin.sym} -920 500 0 0 {name=l170 lab=pd}
+C {lab_pin.sym} -880 530 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} -880 500 0 0 {name=l172 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -700 500 0 0 {name=Mz2 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 470 0 0 {name=l165 lab=vdd}
-C {lab_pin.sym} -720 500 0 0 {name=l166 lab=pd_b}
-C {lab_pin.sym} -680 530 0 0 {name=l167 lab=u}
-C {lab_pin.sym} -680 500 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} -680 470 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} -720 500 0 0 {name=l174 lab=pd_b}
+C {lab_pin.sym} -680 530 0 0 {name=l175 lab=u}
+C {lab_pin.sym} -680 500 0 0 {name=l176 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -500 500 0 0 {name=Mz3 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -480 470 0 0 {name=l169 lab=h}
-C {lab_pin.sym} -520 500 0 0 {name=l170 lab=pd}
-C {lab_pin.sym} -480 530 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} -480 500 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} -480 470 0 0 {name=l177 lab=h}
+C {lab_pin.sym} -520 500 0 0 {name=l178 lab=pd}
+C {lab_pin.sym} -480 530 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} -480 500 0 0 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -300 500 0 0 {name=Mz4 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 470 0 0 {name=l173 lab=w}
-C {lab_pin.sym} -320 500 0 0 {name=l174 lab=pd}
-C {lab_pin.sym} -280 530 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} -280 500 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} -280 470 0 0 {name=l181 lab=w}
+C {lab_pin.sym} -320 500 0 0 {name=l182 lab=pd}
+C {lab_pin.sym} -280 530 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} -280 500 0 0 {name=l184 lab=vss}

@@ -100,7 +100,10 @@ noise reach the output divided by (1 + gm R)^2 and the resistor adds less than t
 over R/2. Ma drains into ea, the mirror's own drain level, and Md with the small current of Mib holds the gate
 da where the mirror needs it (a flipped voltage follower): the inputs keep their Vds at the fast-pfet,
 slow-nfet corner, and Ma and Mc see the same drain voltage, so DIBL leaves the Ma:Mc split at 2:1.
-The mirror carries Ia + Ib; Mxb (2 Ib) and Mxc (Ib), the same unit as Mib, return the copies' extra current.} -900 -160 0 0 0.15 0.15 {}
+The mirror carries Ia + Ib; Mxb (2 Ib) and Mxc (Ib), the same unit as Mib, return the copies' extra current.
+Cx1/Cx2: 22x22 um (about 1 pF) from ea to da, top plate on ea. Above the follower's own loop bandwidth (Md at
+about 1 nA) they make Ma4/Ma3 a plain diode: without them ea looks inductive and rings near 100 kHz with its
+wiring, where the reset-mode loop crosses (design notes, item 38).} -900 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -100 0 0 {name=Md1 L=1 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -880 -130 0 0 {name=l53 lab=da1}
 C {lab_pin.sym} -920 -100 0 0 {name=l54 lab=vbnc}
@@ -160,184 +163,209 @@ C {lab_pin.sym} 920 -130 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 880 -100 0 0 {name=l87 lab=vbp}
 C {lab_pin.sym} 920 -70 0 0 {name=l88 lab=yn}
 C {lab_pin.sym} 920 -100 0 0 {name=l89 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=Md2 L=1 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1120 -130 0 0 {name=l90 lab=da2}
-C {lab_pin.sym} 1080 -100 0 0 {name=l91 lab=vbnc}
-C {lab_pin.sym} 1120 -70 0 0 {name=l92 lab=ea2}
-C {lab_pin.sym} 1120 -100 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=Mib2 L=8 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} 1280 -100 0 0 {name=l95 lab=vbp}
-C {lab_pin.sym} 1320 -70 0 0 {name=l96 lab=da2}
-C {lab_pin.sym} 1320 -100 0 0 {name=l97 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=Ma3 L=1 W=5 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -130 0 0 {name=l98 lab=ea2}
-C {lab_pin.sym} 1480 -100 0 0 {name=l99 lab=da2}
-C {lab_pin.sym} 1520 -70 0 0 {name=l100 lab=ra2}
-C {lab_pin.sym} 1520 -100 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 -100 0 0 {name=Ra3
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -100 0 0 {name=Cx1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -130 0 0 {name=l90 lab=ea1}
+C {lab_pin.sym} 1100 -70 0 0 {name=l91 lab=da1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=Md2 L=1 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 0 {name=l92 lab=da2}
+C {lab_pin.sym} 1280 -100 0 0 {name=l93 lab=vbnc}
+C {lab_pin.sym} 1320 -70 0 0 {name=l94 lab=ea2}
+C {lab_pin.sym} 1320 -100 0 0 {name=l95 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=Mib2 L=8 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -130 0 0 {name=l96 lab=vdd}
+C {lab_pin.sym} 1480 -100 0 0 {name=l97 lab=vbp}
+C {lab_pin.sym} 1520 -70 0 0 {name=l98 lab=da2}
+C {lab_pin.sym} 1520 -100 0 0 {name=l99 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=Ma3 L=1 W=5 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 -130 0 0 {name=l100 lab=ea2}
+C {lab_pin.sym} 1680 -100 0 0 {name=l101 lab=da2}
+C {lab_pin.sym} 1720 -70 0 0 {name=l102 lab=ra2}
+C {lab_pin.sym} 1720 -100 0 0 {name=l103 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 -100 0 0 {name=Ra3
 L=3500
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1700 -130 0 0 {name=l102 lab=ra2}
-C {lab_pin.sym} 1700 -70 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1680 -100 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=Mb3 L=1 W=10 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1920 -130 0 0 {name=l105 lab=fn}
-C {lab_pin.sym} 1880 -100 0 0 {name=l106 lab=da2}
-C {lab_pin.sym} 1920 -70 0 0 {name=l107 lab=rb2}
-C {lab_pin.sym} 1920 -100 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -100 0 0 {name=Rb3
+C {lab_pin.sym} 1900 -130 0 0 {name=l104 lab=ra2}
+C {lab_pin.sym} 1900 -70 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 1880 -100 0 0 {name=l106 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -100 0 0 {name=Mb3 L=1 W=10 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2120 -130 0 0 {name=l107 lab=fn}
+C {lab_pin.sym} 2080 -100 0 0 {name=l108 lab=da2}
+C {lab_pin.sym} 2120 -70 0 0 {name=l109 lab=rb2}
+C {lab_pin.sym} 2120 -100 0 0 {name=l110 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -100 0 0 {name=Rb3
 L=1750
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2100 -130 0 0 {name=l109 lab=rb2}
-C {lab_pin.sym} 2100 -70 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 2080 -100 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 0 {name=Mc3 L=1 W=5 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 -130 0 0 {name=l112 lab=yp}
-C {lab_pin.sym} 2280 -100 0 0 {name=l113 lab=da2}
-C {lab_pin.sym} 2320 -70 0 0 {name=l114 lab=rc2}
-C {lab_pin.sym} 2320 -100 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -100 0 0 {name=Rc3
+C {lab_pin.sym} 2300 -130 0 0 {name=l111 lab=rb2}
+C {lab_pin.sym} 2300 -70 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 2280 -100 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 0 {name=Mc3 L=1 W=5 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2520 -130 0 0 {name=l114 lab=yp}
+C {lab_pin.sym} 2480 -100 0 0 {name=l115 lab=da2}
+C {lab_pin.sym} 2520 -70 0 0 {name=l116 lab=rc2}
+C {lab_pin.sym} 2520 -100 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -100 0 0 {name=Rc3
 L=3500
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2500 -130 0 0 {name=l116 lab=rc2}
-C {lab_pin.sym} 2500 -70 0 0 {name=l117 lab=vss}
-C {lab_pin.sym} 2480 -100 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -100 0 0 {name=Mxb2 L=8 W=0.84 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2720 -130 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 2680 -100 0 0 {name=l120 lab=vbp}
-C {lab_pin.sym} 2720 -70 0 0 {name=l121 lab=fn}
-C {lab_pin.sym} 2720 -100 0 0 {name=l122 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -100 0 0 {name=Mxc2 L=8 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2920 -130 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 2880 -100 0 0 {name=l124 lab=vbp}
-C {lab_pin.sym} 2920 -70 0 0 {name=l125 lab=yp}
-C {lab_pin.sym} 2920 -100 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 2700 -130 0 0 {name=l118 lab=rc2}
+C {lab_pin.sym} 2700 -70 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 2680 -100 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -100 0 0 {name=Mxb2 L=8 W=0.84 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2920 -130 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 2880 -100 0 0 {name=l122 lab=vbp}
+C {lab_pin.sym} 2920 -70 0 0 {name=l123 lab=fn}
+C {lab_pin.sym} 2920 -100 0 0 {name=l124 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -100 0 0 {name=Mxc2 L=8 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3120 -130 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 3080 -100 0 0 {name=l126 lab=vbp}
+C {lab_pin.sym} 3120 -70 0 0 {name=l127 lab=yp}
+C {lab_pin.sym} 3120 -100 0 0 {name=l128 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -100 0 0 {name=Cx2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -130 0 0 {name=l129 lab=ea2}
+C {lab_pin.sym} 3300 -70 0 0 {name=l130 lab=da2}
 T {CASCODES
 Mn7/Mn8: folding cascodes. Mc5/Mc6: cascodes of the top-diode branches. Mp10/Mp9: top cascodes.} -900 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 200 0 0 {name=Mn7 L=0.5 W=6 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -880 170 0 0 {name=l127 lab=o1p}
-C {lab_pin.sym} -920 200 0 0 {name=l128 lab=vbnc}
-C {lab_pin.sym} -880 230 0 0 {name=l129 lab=fp}
-C {lab_pin.sym} -880 200 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} -880 170 0 0 {name=l131 lab=o1p}
+C {lab_pin.sym} -920 200 0 0 {name=l132 lab=vbnc}
+C {lab_pin.sym} -880 230 0 0 {name=l133 lab=fp}
+C {lab_pin.sym} -880 200 0 0 {name=l134 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 200 0 0 {name=Mn8 L=0.5 W=6 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -680 170 0 0 {name=l131 lab=o1n}
-C {lab_pin.sym} -720 200 0 0 {name=l132 lab=vbnc}
-C {lab_pin.sym} -680 230 0 0 {name=l133 lab=fn}
-C {lab_pin.sym} -680 200 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} -680 170 0 0 {name=l135 lab=o1n}
+C {lab_pin.sym} -720 200 0 0 {name=l136 lab=vbnc}
+C {lab_pin.sym} -680 230 0 0 {name=l137 lab=fn}
+C {lab_pin.sym} -680 200 0 0 {name=l138 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 200 0 0 {name=Mc5 L=0.5 W=2 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -480 170 0 0 {name=l135 lab=xp}
-C {lab_pin.sym} -520 200 0 0 {name=l136 lab=vbnc}
-C {lab_pin.sym} -480 230 0 0 {name=l137 lab=yp}
-C {lab_pin.sym} -480 200 0 0 {name=l138 lab=vss}
+C {lab_pin.sym} -480 170 0 0 {name=l139 lab=xp}
+C {lab_pin.sym} -520 200 0 0 {name=l140 lab=vbnc}
+C {lab_pin.sym} -480 230 0 0 {name=l141 lab=yp}
+C {lab_pin.sym} -480 200 0 0 {name=l142 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 200 0 0 {name=Mc6 L=0.5 W=2 nf=2 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -280 170 0 0 {name=l139 lab=xn}
-C {lab_pin.sym} -320 200 0 0 {name=l140 lab=vbnc}
-C {lab_pin.sym} -280 230 0 0 {name=l141 lab=yn}
-C {lab_pin.sym} -280 200 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} -280 170 0 0 {name=l143 lab=xn}
+C {lab_pin.sym} -320 200 0 0 {name=l144 lab=vbnc}
+C {lab_pin.sym} -280 230 0 0 {name=l145 lab=yn}
+C {lab_pin.sym} -280 200 0 0 {name=l146 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 200 0 0 {name=Mp10 L=0.5 W=3 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 170 0 0 {name=l143 lab=zp}
-C {lab_pin.sym} -120 200 0 0 {name=l144 lab=vbpc}
-C {lab_pin.sym} -80 230 0 0 {name=l145 lab=o1p}
-C {lab_pin.sym} -80 200 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} -80 170 0 0 {name=l147 lab=zp}
+C {lab_pin.sym} -120 200 0 0 {name=l148 lab=vbpc}
+C {lab_pin.sym} -80 230 0 0 {name=l149 lab=o1p}
+C {lab_pin.sym} -80 200 0 0 {name=l150 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=Mp9 L=0.5 W=3 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 170 0 0 {name=l147 lab=zn}
-C {lab_pin.sym} 80 200 0 0 {name=l148 lab=vbpc}
-C {lab_pin.sym} 120 230 0 0 {name=l149 lab=o1n}
-C {lab_pin.sym} 120 200 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 120 170 0 0 {name=l151 lab=zn}
+C {lab_pin.sym} 80 200 0 0 {name=l152 lab=vbpc}
+C {lab_pin.sym} 120 230 0 0 {name=l153 lab=o1n}
+C {lab_pin.sym} 120 200 0 0 {name=l154 lab=vdd}
 T {TOP MIRROR
 Mc10/Mc9: top diodes, unit 2/2; M10/M9: P = 3 units; M14/M13: n = 8 units, the stage-2 load and the
 feedforward path. The unit's area trades its 1/f noise against fp4 = gm/((1+P+n) Cg), which the reset-mode
 loop needs well above 300 kHz.} -900 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -900 500 0 0 {name=Mc10 L=2 W=2 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -880 470 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} -920 500 0 0 {name=l152 lab=xp}
-C {lab_pin.sym} -880 530 0 0 {name=l153 lab=xp}
-C {lab_pin.sym} -880 500 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} -880 470 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} -920 500 0 0 {name=l156 lab=xp}
+C {lab_pin.sym} -880 530 0 0 {name=l157 lab=xp}
+C {lab_pin.sym} -880 500 0 0 {name=l158 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 500 0 0 {name=M10 L=2 W=6 nf=3 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -680 470 0 0 {name=l155 lab=vdd}
-C {lab_pin.sym} -720 500 0 0 {name=l156 lab=xp}
-C {lab_pin.sym} -680 530 0 0 {name=l157 lab=zp}
-C {lab_pin.sym} -680 500 0 0 {name=l158 lab=vdd}
+C {lab_pin.sym} -680 470 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} -720 500 0 0 {name=l160 lab=xp}
+C {lab_pin.sym} -680 530 0 0 {name=l161 lab=zp}
+C {lab_pin.sym} -680 500 0 0 {name=l162 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 500 0 0 {name=M14 L=2 W=16 nf=8 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -480 470 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} -520 500 0 0 {name=l160 lab=xp}
-C {lab_pin.sym} -480 530 0 0 {name=l161 lab=outn}
-C {lab_pin.sym} -480 500 0 0 {name=l162 lab=vdd}
+C {lab_pin.sym} -480 470 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} -520 500 0 0 {name=l164 lab=xp}
+C {lab_pin.sym} -480 530 0 0 {name=l165 lab=outn}
+C {lab_pin.sym} -480 500 0 0 {name=l166 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 500 0 0 {name=Mc9 L=2 W=2 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -280 470 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} -320 500 0 0 {name=l164 lab=xn}
-C {lab_pin.sym} -280 530 0 0 {name=l165 lab=xn}
-C {lab_pin.sym} -280 500 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} -280 470 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} -320 500 0 0 {name=l168 lab=xn}
+C {lab_pin.sym} -280 530 0 0 {name=l169 lab=xn}
+C {lab_pin.sym} -280 500 0 0 {name=l170 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 500 0 0 {name=M9 L=2 W=6 nf=3 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -80 470 0 0 {name=l167 lab=vdd}
-C {lab_pin.sym} -120 500 0 0 {name=l168 lab=xn}
-C {lab_pin.sym} -80 530 0 0 {name=l169 lab=zn}
-C {lab_pin.sym} -80 500 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} -80 470 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} -120 500 0 0 {name=l172 lab=xn}
+C {lab_pin.sym} -80 530 0 0 {name=l173 lab=zn}
+C {lab_pin.sym} -80 500 0 0 {name=l174 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 500 0 0 {name=M13 L=2 W=16 nf=8 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 470 0 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 80 500 0 0 {name=l172 lab=xn}
-C {lab_pin.sym} 120 530 0 0 {name=l173 lab=outp}
-C {lab_pin.sym} 120 500 0 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 120 470 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 80 500 0 0 {name=l176 lab=xn}
+C {lab_pin.sym} 120 530 0 0 {name=l177 lab=outp}
+C {lab_pin.sym} 120 500 0 0 {name=l178 lab=vdd}
 T {STAGE 2 AND MILLER CAPACITORS
-M11/M12: 8/1 in 4 fingers. Cc1/Cc2: 33x33 um (about 2.2 pF), top plate on o1, bottom plate on the output;
-GBW = Gm1/Cc near 340 kHz at tt, with the zero-pole ratio near 0.87.} -900 740 0 0 0.15 0.15 {}
+M11/M12: 8/1 in 4 fingers. Cc1/Cc2: 33x33 um (about 2.2 pF), top plate on o1's side, bottom plate on the output;
+GBW = Gm1/Cc near 340 kHz at tt, with the zero-pole ratio near 0.87.
+Rz1/Rz2: 1050 um of res_high_po (about 1 MOhm) between o1 and Cc, a left-half-plane zero near 70 kHz. It
+leaves the recording loop (3 kHz) alone and gives the reset-mode loops, which cross near 120 kHz (differential)
+and 10 kHz (common mode) with the drawn core's wiring, their margin back (design notes, item 38).} -900 740 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 800 0 0 {name=M11 L=1 W=8 nf=4 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -880 770 0 0 {name=l175 lab=outp}
-C {lab_pin.sym} -920 800 0 0 {name=l176 lab=o1p}
-C {lab_pin.sym} -880 830 0 0 {name=l177 lab=vss}
-C {lab_pin.sym} -880 800 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} -880 770 0 0 {name=l179 lab=outp}
+C {lab_pin.sym} -920 800 0 0 {name=l180 lab=o1p}
+C {lab_pin.sym} -880 830 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} -880 800 0 0 {name=l182 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 800 0 0 {name=M12 L=1 W=8 nf=4 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -680 770 0 0 {name=l179 lab=outn}
-C {lab_pin.sym} -720 800 0 0 {name=l180 lab=o1n}
-C {lab_pin.sym} -680 830 0 0 {name=l181 lab=vss}
-C {lab_pin.sym} -680 800 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 800 0 0 {name=Cc1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
-C {lab_pin.sym} -500 770 0 0 {name=l183 lab=o1p}
-C {lab_pin.sym} -500 830 0 0 {name=l184 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 800 0 0 {name=Cc2 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 770 0 0 {name=l185 lab=o1n}
-C {lab_pin.sym} -300 830 0 0 {name=l186 lab=outn}
+C {lab_pin.sym} -680 770 0 0 {name=l183 lab=outn}
+C {lab_pin.sym} -720 800 0 0 {name=l184 lab=o1n}
+C {lab_pin.sym} -680 830 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} -680 800 0 0 {name=l186 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 800 0 0 {name=Rz1
+L=1050
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -500 770 0 0 {name=l187 lab=o1p}
+C {lab_pin.sym} -500 830 0 0 {name=l188 lab=czp}
+C {lab_pin.sym} -520 800 0 0 {name=l189 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} -300 800 0 0 {name=Rz2
+L=1050
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -300 770 0 0 {name=l190 lab=o1n}
+C {lab_pin.sym} -300 830 0 0 {name=l191 lab=czn}
+C {lab_pin.sym} -320 800 0 0 {name=l192 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 800 0 0 {name=Cc1 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 770 0 0 {name=l193 lab=czp}
+C {lab_pin.sym} -100 830 0 0 {name=l194 lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 800 0 0 {name=Cc2 model=cap_mim_m3_1 W=33 L=33 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 770 0 0 {name=l195 lab=czn}
+C {lab_pin.sym} 100 830 0 0 {name=l196 lab=outn}
 T {POWER-DOWN
 Mz1..Mz4: outputs and o1 to vss. Mz5..Mz7: top diodes and Mtg to vdd (M9, M10, M13, M14, M0b, Mf off).} -900 1040 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 1100 0 0 {name=Mz1 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -880 1070 0 0 {name=l187 lab=outp}
-C {lab_pin.sym} -920 1100 0 0 {name=l188 lab=pd}
-C {lab_pin.sym} -880 1130 0 0 {name=l189 lab=vss}
-C {lab_pin.sym} -880 1100 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} -880 1070 0 0 {name=l197 lab=outp}
+C {lab_pin.sym} -920 1100 0 0 {name=l198 lab=pd}
+C {lab_pin.sym} -880 1130 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} -880 1100 0 0 {name=l200 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -700 1100 0 0 {name=Mz2 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -680 1070 0 0 {name=l191 lab=outn}
-C {lab_pin.sym} -720 1100 0 0 {name=l192 lab=pd}
-C {lab_pin.sym} -680 1130 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} -680 1100 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} -680 1070 0 0 {name=l201 lab=outn}
+C {lab_pin.sym} -720 1100 0 0 {name=l202 lab=pd}
+C {lab_pin.sym} -680 1130 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} -680 1100 0 0 {name=l204 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -500 1100 0 0 {name=Mz3 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -480 1070 0 0 {name=l195 lab=o1p}
-C {lab_pin.sym} -520 1100 0 0 {name=l196 lab=pd}
-C {lab_pin.sym} -480 1130 0 0 {name=l197 lab=vss}
-C {lab_pin.sym} -480 1100 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} -480 1070 0 0 {name=l205 lab=o1p}
+C {lab_pin.sym} -520 1100 0 0 {name=l206 lab=pd}
+C {lab_pin.sym} -480 1130 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} -480 1100 0 0 {name=l208 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1100 0 0 {name=Mz4 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 1070 0 0 {name=l199 lab=o1n}
-C {lab_pin.sym} -320 1100 0 0 {name=l200 lab=pd}
-C {lab_pin.sym} -280 1130 0 0 {name=l201 lab=vss}
-C {lab_pin.sym} -280 1100 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} -280 1070 0 0 {name=l209 lab=o1n}
+C {lab_pin.sym} -320 1100 0 0 {name=l210 lab=pd}
+C {lab_pin.sym} -280 1130 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} -280 1100 0 0 {name=l212 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -100 1100 0 0 {name=Mz5 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 1070 0 0 {name=l203 lab=vdd}
-C {lab_pin.sym} -120 1100 0 0 {name=l204 lab=pd_b}
-C {lab_pin.sym} -80 1130 0 0 {name=l205 lab=xp}
-C {lab_pin.sym} -80 1100 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} -80 1070 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} -120 1100 0 0 {name=l214 lab=pd_b}
+C {lab_pin.sym} -80 1130 0 0 {name=l215 lab=xp}
+C {lab_pin.sym} -80 1100 0 0 {name=l216 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=Mz6 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 1070 0 0 {name=l207 lab=vdd}
-C {lab_pin.sym} 80 1100 0 0 {name=l208 lab=pd_b}
-C {lab_pin.sym} 120 1130 0 0 {name=l209 lab=xn}
-C {lab_pin.sym} 120 1100 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} 120 1070 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 80 1100 0 0 {name=l218 lab=pd_b}
+C {lab_pin.sym} 120 1130 0 0 {name=l219 lab=xn}
+C {lab_pin.sym} 120 1100 0 0 {name=l220 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=Mz7 L=0.15 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1070 0 0 {name=l211 lab=vdd}
-C {lab_pin.sym} 280 1100 0 0 {name=l212 lab=pd_b}
-C {lab_pin.sym} 320 1130 0 0 {name=l213 lab=tg}
-C {lab_pin.sym} 320 1100 0 0 {name=l214 lab=vdd}
+C {lab_pin.sym} 320 1070 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} 280 1100 0 0 {name=l222 lab=pd_b}
+C {lab_pin.sym} 320 1130 0 0 {name=l223 lab=tg}
+C {lab_pin.sym} 320 1100 0 0 {name=l224 lab=vdd}

@@ -125,7 +125,10 @@ def ota():
             "over R/2. Ma drains into ea, the mirror's own drain level, and Md with the small current of Mib holds the gate\n"
             "da where the mirror needs it (a flipped voltage follower): the inputs keep their Vds at the fast-pfet,\n"
             "slow-nfet corner, and Ma and Mc see the same drain voltage, so DIBL leaves the Ma:Mc split at 2:1.\n"
-            "The mirror carries Ia + Ib; Mxb (2 Ib) and Mxc (Ib), the same unit as Mib, return the copies' extra current.")
+            "The mirror carries Ia + Ib; Mxb (2 Ib) and Mxc (Ib), the same unit as Mib, return the copies' extra current.\n"
+            "Cx1/Cx2: 22x22 um (about 1 pF) from ea to da, top plate on ea. Above the follower's own loop bandwidth (Md at\n"
+            "about 1 nA) they make Ma4/Ma3 a plain diode: without them ea looks inductive and rings near 100 kHz with its\n"
+            "wiring, where the reset-mode loop crosses (design notes, item 38).")
     for side, da, ea, fo, yo, a in (("1", "da1", "ea1", "fp", "yn", "4"), ("2", "da2", "ea2", "fn", "yp", "3")):
         s.fet("Md" + side, NF, da, "vbnc", ea, "vss", 0.42, 1)
         s.fet("Mib" + side, PF, da, "vbp", "vdd", "vdd", 0.42, 8)
@@ -137,6 +140,7 @@ def ota():
         s.res("Rc" + a, "rc" + side, "vss", 3500)
         s.fet("Mxb" + side, PF, fo, "vbp", "vdd", "vdd", 0.84, 8, 2)
         s.fet("Mxc" + side, PF, yo, "vbp", "vdd", "vdd", 0.42, 8)
+        s.cap("Cx" + side, ea, da, 22, 22)
 
     s.group("CASCODES\n"
             "Mn7/Mn8: folding cascodes. Mc5/Mc6: cascodes of the top-diode branches. Mp10/Mp9: top cascodes.")
@@ -157,12 +161,17 @@ def ota():
         s.fet("M14" if diode == "Mc10" else "M13", PF, out, dn, "vdd", "vdd", 16, 2, 8)
 
     s.group("STAGE 2 AND MILLER CAPACITORS\n"
-            "M11/M12: 8/1 in 4 fingers. Cc1/Cc2: 33x33 um (about 2.2 pF), top plate on o1, bottom plate on the output;\n"
-            "GBW = Gm1/Cc near 340 kHz at tt, with the zero-pole ratio near 0.87.")
+            "M11/M12: 8/1 in 4 fingers. Cc1/Cc2: 33x33 um (about 2.2 pF), top plate on o1's side, bottom plate on the output;\n"
+            "GBW = Gm1/Cc near 340 kHz at tt, with the zero-pole ratio near 0.87.\n"
+            "Rz1/Rz2: 1050 um of res_high_po (about 1 MOhm) between o1 and Cc, a left-half-plane zero near 70 kHz. It\n"
+            "leaves the recording loop (3 kHz) alone and gives the reset-mode loops, which cross near 120 kHz (differential)\n"
+            "and 10 kHz (common mode) with the drawn core's wiring, their margin back (design notes, item 38).")
     s.fet("M11", NF, "outp", "o1p", "vss", "vss", 8, 1, 4)
     s.fet("M12", NF, "outn", "o1n", "vss", "vss", 8, 1, 4)
-    s.cap("Cc1", "o1p", "outp", 33, 33)
-    s.cap("Cc2", "o1n", "outn", 33, 33)
+    s.res("Rz1", "o1p", "czp", 1050)
+    s.res("Rz2", "o1n", "czn", 1050)
+    s.cap("Cc1", "czp", "outp", 33, 33)
+    s.cap("Cc2", "czn", "outn", 33, 33)
 
     s.group("POWER-DOWN\n"
             "Mz1..Mz4: outputs and o1 to vss. Mz5..Mz7: top diodes and Mtg to vdd (M9, M10, M13, M14, M0b, Mf off).")
@@ -218,7 +227,7 @@ def cmfb():
             "from there. Ch's charge comes through hr, so Nq stays open until then. Nql (four Nhr units) lets Nq take all of\n"
             "Mfx and MA2, so cmc can fall to zero. Ch grew with Nq's nominal current (four times), so the slow path's unity\n"
             "gain stays a decade under the fast loop's crossover: at 0.8 pF the reset-mode common-mode margin fell to\n"
-            "14 deg at ff_hot.")
+            "14 deg at ff_hot. At 6.5 pF the start-up one-shot ended with h 0.1 V short, and the outputs stuck at vss.")
     for k, (out, tail) in enumerate((("outp", "tb1"), ("outn", "tb2"))):
         s.fet("Mts%d" % (k + 1), PF, tail, "vbcm", "vdd", "vdd", 0.42, 20)
         s.fet("MA%d" % (3 + 2 * k), PF, "h", out, tail, tail, 2, 4)
@@ -226,7 +235,7 @@ def cmfb():
     s.fet("Nh1", NF, "hd", "hd", "vss", "vss", 1.2, 6)
     s.fet("Nh2", NF, "h", "hd", "vss", "vss", 1.2, 6)
     s.cap("Ch", "h", "vss", 40, 40)
-    s.fet("Nqw", NF, "cmc", "w", "nqd", "vss", 1, 0.5)
+    s.fet("Nqw", NF, "cmc", "wbb", "nqd", "vss", 1, 0.5)
     s.fet("Nq", NF, "nqd", "h", "nqs", "vss", 4, 0.5)
     s.fet("Nql", NF, "nqs", "hr", "vss", "vss", 16, 0.5, 4)
     s.fet("Mhr", PF, "hr", "vbcm", "vdd", "vdd", 4, 4, 4)
@@ -240,7 +249,9 @@ def cmfb():
             "Mup1/Mup2 then pull the outputs up, through Mwl (a vbcm current source, about 12 nA) and Mw, which conducts\n"
             "only while w is low: Mwc charges Cw for 0.15 to 0.25 ms after power-down ends, and once w passes the\n"
             "inverter Mwi1/Mwi2, Mwk latches it to vdd. The aid is a one-shot: it holds no DC state and cannot fight\n"
-            "the loop later.")
+            "the loop later. Mwj1/Mwj2 invert wb into wbb for Nqw, so that Nq and Mfx come back on the same edge: with\n"
+            "Nqw on the slow w, Nq took Mfx's share for 70 us before Mfs closed, cmc fell to zero and the outputs ran\n"
+            "to vdd (12 mV of start-up error at ss_cold on the drawn core).")
     s.fet("Mx3", NF, "pr", "cmc", "vss", "vss", 2, 0.5)
     s.fet("Mpr", PF, "pr", "pr", "vdd", "vdd", 1, 4)
     s.fet("Mu", PF, "u", "pr", "vdd", "vdd", 9, 4, 9)
@@ -252,6 +263,8 @@ def cmfb():
     s.fet("Mwi1", PF, "wb", "w", "vdd", "vdd", 0.42, 4)
     s.fet("Mwi2", NS, "wb", "w", "vss", "vss", 0.42, 4)
     s.fet("Mwk", PF, "w", "wb", "vdd", "vdd", 0.42, 1)
+    s.fet("Mwj1", PS, "wbb", "wb", "vdd", "vdd", 0.42, 1)
+    s.fet("Mwj2", NS, "wbb", "wb", "vss", "vss", 0.42, 1)
     s.fet("Mup1", PF, "outp", "u", "vw", "vdd", 1, 1)
     s.fet("Mup2", PF, "outn", "u", "vw", "vdd", 1, 1)
 
