@@ -14,10 +14,9 @@ Gmf = (1 + CL/Cc) Gm1 puts the Miller zero on the second pole.
 
 Every block is built as transistors and the core (the OTA with its Miller capacitors
 and the common-mode loop) is drawn in Magic. The drawn core is clean in DRC and
-matches in LVS, but with its extracted wiring the amplifier's reset-mode loop has no
-phase margin, so the channel's sign-off still simulates the core's schematic; the
-channel with the extracted core is judged in its own configuration. The real-number
-model, the sequencer's benches and flow, and the datasheet are not built yet.
+matches in LVS, and the channel's sign-off simulates its extracted netlist in place of
+its schematic. The real-number model, the sequencer's benches and flow, and the
+datasheet are not built yet.
 
 ## Block diagram
 
@@ -46,56 +45,54 @@ T-switch whose middle node is held at vcm while open.
 
 ## Results
 
-The channel's figures come from one run of `make signoff` (every configuration,
-as CI runs it) on commit 9407733, 2026-12-25. Corners: tt (1.0 V, 27 C), ss_cold
-(ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C). "schematic" means every analog block
-simulated from its schematic with junction areas and estimated wire loads;
-"extracted" means the core's extracted netlist from its Magic layout, with the bias
-and input networks from their schematics (configuration aegna_drawn). Only SIGNOFF
-PASS is signed off: the drawn core alone (aegna_core) ends SIGNOFF PASS, the channel
-(aegna) and the channel with the drawn core (aegna_drawn) end SIGNOFF OPEN, with every
-open item and its reason in signoff/pending.
+The channel's figures come from `signoff sim signoff/aegna.toml BENCH --corner
+tt,ss_cold,ff_hot` (cmrr: `--corner tt --samples 30`), one bench at a time, and the
+core's from `signoff run signoff/aegna_core.toml`, all on the sources of commit d1caba6,
+2026-12-25.
+Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C).
+"extracted" means the core's extracted netlist from its Magic layout, with the bias,
+input networks and sequencer from their schematics (junction areas and estimated
+wire loads); "schematic" means every block from its schematic. Only SIGNOFF PASS is
+signed off: the drawn core alone (aegna_core) ends SIGNOFF PASS and the channel
+(aegna) SIGNOFF OPEN, with every open item and its reason in signoff/pending.
 
 | row (limit) | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|
-| gain, dB (39.5 to 40.5) | 39.998 | 39.980 | 39.999 | schematic | met |
-| gain, dB, extracted core | 39.997 | 39.977 | 40.003 | extracted | met |
-| f_high, Hz (>= 2000) | 2947 | 2639 | 3198 | schematic | met |
-| f_high, Hz, extracted core | 2845 | 2317 | 3357 | extracted | met |
-| noise, uVrms 1 Hz to 1 kHz (<= 12) | 7.87 | 7.37 | 8.81 | schematic | met |
-| noise, uVrms, extracted core | 7.90 | 7.65 | 8.56 | extracted | met |
-| cmrr at 50 Hz, dB (>= 50, worst of 30 samples at tt) | 62.3 | | | schematic | met |
-| power, nW (<= 650, tt) | 592.6 | | | schematic | met |
-| power-down current, nA (<= 20, tt) | 0.44 | | | schematic | met |
-| wake, ms (<= 1) | 0.663 | 0.663 | 0.663 | schematic | met |
-| wake_settled, mV (<= 10) | 1.07 | 3.97 | 0.73 | schematic | met |
-| function_tt, dB (39.5 to 40.5) | 39.997 | | | schematic | met |
-| function, dB (39.5 to 40.5) | 39.997 | 39.979 | 40.034 | schematic | met |
-| dm_stability, deg (>= 45) | 98.0 | 98.7 | 97.1 | schematic | met |
-| cm_stability, deg (>= 45) | 72.6 | 76.2 | 66.5 | schematic | met |
-| reset_stability, deg (>= 45) | 54.1 | 58.8 | 47.9 | schematic | met |
-| reset_stability, deg, extracted core | -18.1 | -6.2 | -19.7 | extracted | pending |
-| startup, mV (<= 10) | 0.11 | 1.91 | 0.79 | schematic | met |
-| gm_ratio (6.3 to 7.7, tt) | 6.478 | | | schematic | met |
-| ff_zero (0.75 to 1.33, tt) | 0.871 | | | schematic | met |
+| gain, dB (39.5 to 40.5) | 39.997 | 39.978 | 40.003 | extracted | met |
+| f_high, Hz (>= 2000) | 2817 | 2288 | 3354 | extracted | met |
+| noise, uVrms 1 Hz to 1 kHz (<= 12) | 7.90 | 7.65 | 8.56 | extracted | met |
+| cmrr at 50 Hz, dB (>= 50, worst of 30 samples at tt) | 63.7 | | | extracted | met |
+| power, nW (<= 650, tt) | 592.6 | | | extracted | met |
+| power-down current, nA (<= 20, tt) | 0.44 | | | extracted | met |
+| wake, ms (<= 1) | 0.846 | 0.846 | 0.846 | extracted | met |
+| wake_settled, mV (<= 10) | 0.05 | 4.11 | 0.49 | extracted | met |
+| function_tt, dB (39.5 to 40.5) | 39.996 | | | extracted | met |
+| function, dB (39.5 to 40.5) | 39.996 | 39.971 | 40.029 | extracted | met |
+| dm_stability, deg (>= 45) | 98.0 | 97.9 | 97.2 | extracted | met |
+| cm_stability, deg (>= 45) | 75.3 | 79.0 | 66.1 | extracted | met |
+| reset_stability, deg (>= 45) | 57.7 | 66.5 | 48.9 | extracted | met |
+| startup, mV (<= 10) | 0.08 | 8.01 | 1.57 | extracted | met |
+| gm_ratio (6.3 to 7.7, tt) | 6.464 | | | schematic | met |
+| ff_zero (0.75 to 1.33, tt) | 0.840 | | | schematic | met |
 | model_fh, seq_bench, seq_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
-| noise_stretch, uVrms (<= 6, tt; stretch) | 7.87 | | | schematic | missed (stretch) |
-| f_low, Hz (<= 0.5; stretch) | 0.094 | 0.080 | 0.216 | schematic | met |
+| noise_stretch, uVrms (<= 6, tt; stretch) | 7.90 | | | extracted | missed (stretch) |
+| f_low, Hz (<= 0.5; stretch) | 0.094 | 0.080 | 0.216 | extracted | met |
 | pseudo_shift, mV (<= 10; project's own) | 1.18 | 1.20 | 2.22 | schematic | met |
 | switch_shift, mV (<= 10; project's own) | 3.5e-6 | 2.5e-6 | 0.0016 | schematic | met |
-| thd, % (<= 1; project's own) | 0.032 | 0.079 | 0.183 | schematic | met |
+| thd, % (<= 1; project's own) | 0.046 | 0.162 | 0.160 | extracted | met |
 | core_a0, dB (>= 80; project's own, core alone) | 97.7 | 96.0 | 93.3 | extracted | met |
 
 The drawn core is clean in Magic's and KLayout's DRC and matches its schematic in LVS
-(99 devices, 13 ports); it covers 48,658 um2 against the plan's 30,000 um2, with
-2481 fF of extracted wiring. The planted faults are caught: the CMFB's sense polarity
-swapped (the gain row fails at every corner) and a metal2 strap between gp and gn in the
-layout (LVS).
+(108 devices, 13 ports); it covers 61,091 um2 against the plan's 30,000 um2, with
+2679 fF of extracted wiring. The planted faults are caught: the CMFB's sense polarity
+swapped in schematic and layout alike (the gain row fails) and a metal2 strap between
+gp and gn in the layout (LVS).
 
-The technique at tt (otaeq, schematic): Gm1/gma1 = 6.48, Gmf/((1 + CL/Cc) Gm1) = 0.871,
-n = 8.34, Cc = 2.18 pF, CL = 2.43 pF, GBW = 339 kHz (abs(A) f at 3 kHz) against
-350 kHz from Gm1/Cc, second pole 203 kHz against the feedforward zero at 269 kHz,
-mirror poles fp3 = 512 kHz and fp4 = 407 kHz, open-loop gain 97.8 dB.
+The technique at tt (otaeq, schematic): Gm1/gma1 = 6.46, Gmf/((1 + CL/Cc) Gm1) = 0.840,
+n = 8.34, Cc = 2.20 pF, CL = 2.63 pF, GBW = 334 kHz (abs(A) f at 3 kHz) against
+346 kHz from Gm1/Cc, second pole 188 kHz against the feedforward zero at 267 kHz,
+mirror poles fp3 = 512 kHz and fp4 = 407 kHz, open-loop gain 97.8 dB. Rz in series with
+each Cc adds a left-half-plane zero near 70 kHz for the reset-mode loops.
 
 ## Commands
 
@@ -143,6 +140,6 @@ their reason, into build/ (their results are in the design notes):
 | rtl/, tb/ | the sequencer in SystemVerilog and its en-glitch bench |
 | scripts/ | the sequencer's synthesis and SPICE writer, the study tables, the layout picture |
 | benches/ | ngspice decks, one per bench, and measure.py, which turns their data into figures |
-| signoff/ | the configurations (aegna: the channel; aegna_drawn: the channel with the drawn core; aegna_core: the drawn core alone), the locked limits copy, the pending list |
+| signoff/ | the configurations (aegna: the channel, with the drawn core extracted; aegna_core: the drawn core alone), the locked limits copy, the pending list |
 | tests/ | tests of the measurements and scripts; faults/ holds the deliberate-bug patches |
 | doc/ | design notes (each design failure), the design review table, the layout picture |

@@ -311,18 +311,25 @@ W = 25 um (nf 5) in two rows, F B A D C A B E over E A B C D B A F, every device
 centroid at the array's centre, with a dummy at each row end tied to tsb. Every pair of
 devices sits mirror-symmetric about the vertical axis.
 
-Results of `signoff run signoff/aegna_core.toml` in the full run of commit 9407733
-(DRC clean in Magic and KLayout, LVS 99 devices and 13 ports, wiring 2481 fF,
-48 658 um2 against the plan's 30 000 um2). The CMFB's later devices (Mfs, Nqw, Nhl, the
-four-unit Mfx and Mhr, Ch of 40 um) went in as edits of the script's device table and
-rows, and moved the area up from 43 248 um2; the area budget is not met.
+Between the rows, the channels keep an empty track beside each of the fast internal
+nets (ea, da, y, x, cmc, tg) and the trunk street an empty pitch beside their trunks
+(item 38). Rz1 and Rz2 are the first and last resistors of the bank, Cx1
+and Cx2 sit with Cc1 and Cc2 over its upper half.
+
+Results of `signoff run signoff/aegna_core.toml` on commit d1caba6, which
+adds Cx, Rz, the spaced tracks and wbb (SIGNOFF PASS: DRC clean in Magic and KLayout, LVS
+108 devices and 13 ports, wiring 2679 fF, 61 091 um2 against the plan's 30 000 um2).
+The area grew from 48 658 um2 with Cx1, Cx2, Rz1, Rz2 and the spaced tracks; from
+43 248 um2 before that with the CMFB's later devices (Mfs, Nqw, Nhl, the four-unit Mfx
+and Mhr, Ch of 40 um), each an edit of the script's device table and rows. The area
+budget is not met.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | core_ol a0_db, extracted | 97.75 | 95.96 | 93.27 |
-| core_ol a0_db, schematic | 97.77 | 96.47 | 91.46 |
-| core_ol gbw_ol_hz, extracted | 324 k | 262 k | 381 k |
-| core_ol gbw_ol_hz, schematic | 339 k | 306 k | 362 k |
+| core_ol gbw_ol_hz, extracted | 322 k | 259 k | 382 k |
+| core_ol a0_db, schematic (commit 9407733) | 97.77 | 96.47 | 91.46 |
+| core_ol gbw_ol_hz, schematic (commit 9407733) | 339 k | 306 k | 362 k |
 
 - **GBW at ss_cold falls 14% in the extracted netlist.** Without any wiring
   capacitance the extracted core still gives 273 kHz (scratch deck of the ss_cold run
@@ -351,9 +358,13 @@ rows, and moved the area up from 43 248 um2; the area budget is not met.
 
 ## Core, extracted
 
-With the drawn core in the channel, stab reads the reset-mode loops well under the
-limit, while the recording-mode loops keep their margin. The schematic figures are from
-`signoff sim stab` on the same sources; the extracted ones from the full run.
+With the drawn core in the channel, stab first read the reset-mode loops well under the
+limit, while the recording-mode loops kept their margin (items 38, 39), and the channel
+failed its wake (item 41). The channel's configuration then simulated the core's
+schematic, and a second configuration judged the channel with the drawn core. Items
+38 and 39 are mended (Cx, spaced tracks, Rz), and the channel's configuration now
+simulates the extracted core; the second configuration is gone. "Scratch" runs below
+are the bench's own deck from `signoff sim`, edited in a scratch folder and rerun.
 
 38. **Reset-mode differential loop rings on the extracted core.** Symptom: rst_dm_pm_deg
     -6.2 deg at ss_cold and -19.7 deg at ff_hot (schematic 58.8 and 52.6 deg); the loop
@@ -367,8 +378,9 @@ limit, while the recording-mode loops keep their margin. The schematic figures a
     18 fF to ts) and splits every finger into its own device, which shifts the mirrored
     currents: removing all wiring capacitance from the extracted deck at ff_hot gives
     44.5 deg, removing only the capacitance of ea, da and the folding nodes 47.8 deg.
-    Attempts, each on the extracted stab deck at ff_hot and ss_cold, none enough:
-    - Ib four times larger (Mib, Mxb, Mxc): -9.5 deg at ff_hot.
+    Attempts, each on the extracted stab deck at ff_hot and ss_cold:
+    - Ib four times larger (Mib, Mxb, Mxc): -9.5 deg at ff_hot. Mib alone two and four
+      times: worse than one.
     - A series resistor in the reset path (0.3, 1, 3 MOhm): 38 to 44 deg differential
       at ff_hot, 19 to 31 deg with the 100 Ohm electrode; the resistor's own pole costs
       what the lower crossover gains.
@@ -379,27 +391,97 @@ limit, while the recording-mode loops keep their margin. The schematic figures a
     - A capacitor from ea to da, which makes the mirror a plain diode above the
       follower's loop bandwidth: 1 pF gives 38.5 deg (ff_hot) and 47.6 deg (ss_cold),
       with the 100 Ohm electrode 39.7 and 44.3 deg; the recording-mode loop keeps 95 deg.
-    The row stays pending, and the channel's sign-off keeps the core's schematic until
-    it is met; the extracted core's rows are judged in their own configuration (the
-    channel with the drawn core). Next step: the capacitor from ea to da together with
-    ea's wiring kept short and away from the other side's ea, then the remaining margin
-    from a lower reset-mode crossover.
+      1 to 2 pF: 39.9 to 40.4 deg at ff_hot. Kept: Cx1, Cx2 of 22 x 22 um.
+    - The degeneration resistors halved or doubled, Ca larger or smaller: no gain or
+      worse. Mo moved beside Nr (cmc short, tg long): no gain.
+    - The wiring's share, each net's capacitance removed from the deck in turn at
+      ff_hot: ea +5.5 deg, y +7, x +5.4 (differential), cmc +5 and tg +2.5 (common
+      mode); all wiring removed, 59.5 deg differential and 49.8 deg common mode.
+      Kept: an empty track (or trunk) beside each of ea, da, y, x, cmc and tg in the
+      script (`spaced`): 45.3, 47.0, 41.8 deg at tt, ss_cold, ff_hot.
+    - An ideal resistor in series with each Cc (a left-half-plane zero), 100 kOhm to
+      1.4 MOhm at ff_hot: 400 kOhm 44.1 deg (the common-mode loop then sets the
+      minimum), 600 kOhm 45.3, 800 kOhm 46.4, 1 MOhm 47.6 (differential 50.4), 1.4 MOhm
+      37.5 (differential, the zero now past the crossover). Kept: Rz1, Rz2 of 1050 um of
+      res_high_po (12 legs of the bank, about 1 MOhm), zero near 70 kHz.
+    Result, `signoff sim stab --corner tt,ss_cold,ff_hot` on the extracted core of
+    commit d1caba6 (with the start-up fix of item 48): rst_pm_deg 57.7, 66.5,
+    48.9 deg; differential 58.6, 67.1, 55.4 (100 Ohm electrode 70.7, 77.3, 67.8);
+    recording-mode 98.0, 97.9, 97.2 deg; common mode 75.3, 79.0, 66.1 deg. The
+    schematic core with the same Cx and Rz reads 61.8, 68.1, 53.8 deg.
 39. **Reset-mode common-mode loop at ff_hot on the extracted core.** rst_cm_pm_deg 42.6
     and 40.8 deg (100 kOhm and 100 Ohm electrodes) against 49.9 and 47.9 deg on the
     schematic, at the same crossover (9 kHz). Cause: the wiring on cmc (about 60 fF, of
     which 14 fF to pd) and tg (about 50 fF, 13 fF of it to outp alone); cmc runs from the
-    CMFB rows across the resistor bank to Mo. Without the capacitance of cmc and tg (and
-    with the 1 pF of item 38) the extracted deck reads 50.7 and 48.7 deg. Fix planned with
-    item 38: Mo beside Nr, so cmc stays inside the CMFB rows.
+    CMFB rows across the resistor bank to Mo. Mo beside Nr gained nothing (item 38). Fix:
+    the spaced tracks and Rz of item 38: 50.6 and 48.9 deg at ff_hot.
 40. **The extracted GBW at ss_cold.** core_ol reads 263 kHz against 306 kHz on the
-    schematic (the layout section above); the closed-loop f_high at ss_cold is 2317 Hz
-    on the extracted core against 2639 Hz, still over the 2000 Hz limit.
+    schematic (the layout section above); the closed-loop f_high at ss_cold is 2288 Hz
+    on the extracted core (ac on commit d1caba6) against 2639 Hz on the schematic,
+    still over the 2000 Hz limit.
 41. **The channel with the extracted core fails its wake.** With the drawn core in the
-    channel's own configuration (a full run of this issue), the reset phase rings: startup
-    err_mv 384 (tt), 2.1 (ss_cold), 454 (ff_hot); tran wake_err_mv 42.5 (tt) and 449
-    (ff_hot, with 5.5 % THD), and at ss_cold the tran bench had not finished after its
-    40 minutes (the extracted netlist runs about three times slower). Cause: item 38.
-    That run is why the channel's configuration keeps the schematic core for now.
+    channel (a full run before items 38 and 39 were mended), the reset phase rang:
+    startup err_mv 384 (tt), 2.1 (ss_cold), 454 (ff_hot); tran wake_err_mv 42.5 (tt)
+    and 449 (ff_hot, with 5.5 % THD), and at ss_cold the tran bench had not finished
+    after its 40 minutes. Cause: item 38. With items 38, 39 and 48 mended: see the
+    results in the README.
+46. **Ch doubled: start-up stuck.** An attempt at more common-mode margin, Ch 80 x 40 um
+    (6.5 pF), gave 7 deg more in the reset-mode common-mode loop, but at the end of the
+    one-shot h had reached only 0.256 V of its 0.363 V hold (ss_cold): the outputs
+    stayed at vss, startup err_mv 407 mV at ss_cold and ff_hot. Reverted to 40 x 40 um.
+47. **Trunk landing on a drop.** With Rz1, Rz2 the bank grew by two resistors and the
+    outp trunk's metal3 landing sat on Rc4's rc1 drop at x = -85.3 um: LVS 59 nets
+    against 60. Fix: the script keeps every trunk at least 0.8 um clear of the bank's
+    drops (`clear_of`).
+48. **Start-up error at ss_cold on the extracted core.** Symptom: startup err_mv 12.04
+    at ss_cold (limit 10; tt 0.05, ff_hot 1.61), the output common mode 14 mV under its
+    final value at ready and still rising; the schematic core read 0.49 mV. A scratch
+    run of the startup deck with h, hr, w, cmc, ocm, u, s and vcm written out showed the
+    cause: while w rose slowly through Nqw's threshold (0.38 to 0.45 ms), Nqw let Nq
+    take Mfx's share from cmc, but Mfx came back only when wb fell at the inverter's
+    trip. cmc fell to zero, the start-up aid (u low) kept pulling, and the outputs ran
+    to 0.89 V; the pumped charge on ocm then took the slow path 0.3 ms to clear. Why
+    the window costs more on the drawn core than on the schematic (0.49 mV) was not
+    established: the scratch run of the schematic deck with the same nodes stopped
+    before it wrote its data. Fix:
+    Mwj1, Mwj2 invert wb into wbb for Nqw, so Nq and Mfx come back on one edge. The
+    scratch run read 6.45 mV (outputs to 0.66 V, the aid's own lag); `signoff sim
+    startup --corner tt,ss_cold,ff_hot` on commit d1caba6: 0.08,
+    8.01, 1.57 mV. The remaining overshoot is the aid's lag in stopping; the row is met
+    with 2 mV to spare at ss_cold.
+49. **Drops from both sides at one x.** Mwj1 first added after Mwk in its row put a gate
+    drop from below and a stripe drop from above at x = -16.8 um on adjacent tracks:
+    their via2 landings were 0.27 um apart (metal3 spacing 0.3, Magic and KLayout DRC).
+    The script does not check this case; placing Mwj1 at the head of its row moved the
+    drops apart, and DRC is the check that finds the next one.
+50. **otaeq read Cc through Rz.** With Rz1, Rz2 in series with Cc, otaeq read cc_pf
+    0.49 pF and zp_ratio 0.354 at tt (row ff_zero missed): the bench took Cc as
+    |I(o1)/V(out)|/w at 300 kHz, where Rz (1 MOhm) is four times Cc's reactance. At
+    3 kHz the single-ended drive let the common-mode loop's current into o1 count as
+    capacitance (cc_pf 3.32). Fix: the bench drives outp and outn differentially at
+    30 kHz and reads the branch as a series RC, Cc = 1/(w |Im(1/Y)|), with its own
+    susceptance taken off the output's before CL. Scratch decks of the tt run: 2.2008 pF
+    at 3 kHz and 2.2003 pF at 30 kHz. `signoff sim otaeq --corner tt,ss_cold,ff_hot` on
+    commit d1caba6: cc_pf 2.200, 2.467, 1.948; cl_pf 2.627, 2.710, 2.551 (the differential
+    drive counts Ca to the quiet ocm in full: 2.43 pF at tt on commit 9407733 with the
+    single-ended reading); zp_ratio 0.840, 0.897, 0.790.
+51. **Wake at ss_cold after the wbb fix.** Symptom: tran wake_err_mv 21.77 mV at ss_cold
+    and 4.20 mV at ff_hot (0.36 mV at tt), against 7.64 and 0.73 mV before item 48's fix
+    (`signoff sim tran` on both). A scratch run of the tran deck to 2 ms with the CMFB's
+    nodes written out: the start-up aid stops only as w trips (u rose 20 us after cmc),
+    and from 0.48 to 0.51 ms the outputs ran up at 12 mV/us, faster than the aid's 12 nA
+    alone, to 0.63 V; the output common mode then fell back with a time constant of about
+    0.13 ms, the slow path's, and sat 22 mV high at ready (0.763 ms). Attempts, each a
+    scratch run of the same deck at ss_cold:
+    - Mpr and Mu at L = 1 um (a quarter of the gate area on pr): u 6 us earlier, 17.4 mV.
+    - The aid's current halved (two of Mwl's four units): 24.5 mV.
+    - One pseudo-resistor pair from ocm to vcm in place of two: the outputs stuck,
+      389 mV.
+    Before item 48's fix the same overshoot reached 0.77 V and fell faster, with an
+    undershoot of 7.5 mV that stayed past 1 ms, so that circuit met the wake at 0.763 ms
+    by its timing and missed start-up. Fix: SETTLE from 4 to 10 clocks (N_S), so ready
+    comes 28 clock edges after en, 0.85 ms at 32.768 kHz, and the slow path has 0.18 ms
+    more. The wake row allows 1 ms.
 
 ## Crossings (make crossings)
 
