@@ -71,7 +71,7 @@ signed off: the drawn core alone (aegna_core) ends SIGNOFF PASS and the channel
 | dm_stability, deg (>= 45) | 98.0 | 97.9 | 97.2 | extracted | met |
 | cm_stability, deg (>= 45) | 75.3 | 79.0 | 66.1 | extracted | met |
 | reset_stability, deg (>= 45) | 57.7 | 66.5 | 48.9 | extracted | met |
-| startup, mV (<= 10) | 0.08 | 8.01 | 1.57 | extracted | met |
+| startup, mV (<= 10) | 0.04 | 1.78 | 0.36 | extracted | met |
 | gm_ratio (6.3 to 7.7, tt) | 6.464 | | | schematic | met |
 | ff_zero (0.75 to 1.33, tt) | 0.840 | | | schematic | met |
 | model_fh, seq_bench, seq_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |

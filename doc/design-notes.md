@@ -446,9 +446,9 @@ are the bench's own deck from `signoff sim`, edited in a scratch folder and reru
     before it wrote its data. Fix:
     Mwj1, Mwj2 invert wb into wbb for Nqw, so Nq and Mfx come back on one edge. The
     scratch run read 6.45 mV (outputs to 0.66 V, the aid's own lag); `signoff sim
-    startup --corner tt,ss_cold,ff_hot` on commit d1caba6: 0.08,
-    8.01, 1.57 mV. The remaining overshoot is the aid's lag in stopping; the row is met
-    with 2 mV to spare at ss_cold.
+    startup --corner tt,ss_cold,ff_hot` with SETTLE still at 4 clocks: 0.08, 8.01,
+    1.57 mV, and 0.04, 1.78, 0.36 mV with the 10 clocks of item 51 (commit d1caba6).
+    The remaining overshoot is the aid's lag in stopping (item 51).
 49. **Drops from both sides at one x.** Mwj1 first added after Mwk in its row put a gate
     drop from below and a stripe drop from above at x = -16.8 um on adjacent tracks:
     their via2 landings were 0.27 um apart (metal3 spacing 0.3, Magic and KLayout DRC).
@@ -481,7 +481,10 @@ are the bench's own deck from `signoff sim`, edited in a scratch folder and reru
     undershoot of 7.5 mV that stayed past 1 ms, so that circuit met the wake at 0.763 ms
     by its timing and missed start-up. Fix: SETTLE from 4 to 10 clocks (N_S), so ready
     comes 28 clock edges after en, 0.85 ms at 32.768 kHz, and the slow path has 0.18 ms
-    more. The wake row allows 1 ms.
+    more. The wake row allows 1 ms; the plan's timeline budget (ready at 23 T, 0.70 ms,
+    30 % under the row) is not kept, the margin is now 15 %. `signoff sim tran
+    --corner tt,ss_cold,ff_hot` with N_S = 10 on commit d1caba6: wake_ms 0.846 at every
+    corner, wake_err_mv 0.05, 4.11, 0.49; startup err_mv 0.04, 1.78, 0.36.
 
 ## Crossings (make crossings)
 
