@@ -2,6 +2,7 @@
 #   make netlist                 xschem netlists of the leaf blocks into build/netlist
 #   make layout                  the core's layout (Magic) into build/layout/aegna_core.gds
 #   make picture                 doc/aegna_core_layout.png from that GDS (KLayout's Python)
+#   make plots [RUN=...]         doc/plots/*.png, the datasheet's curves, from a signoff run folder
 #   make seq                     the sequencer: RTL bench, Yosys to sky130_fd_sc_hd, SPICE
 #   make sim BENCH=ac CORNER=tt  one bench at one corner (signoff sim)
 #   make main                    the whole channel at typical (tran bench, tt)
@@ -13,6 +14,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 BENCH ?= ac
+RUN ?= build/signoff/aegna
 CORNER ?= tt
 
 LEAVES := aegna_ota aegna_cmfb aegna_core aegna_bias aegna_input
@@ -25,7 +27,7 @@ CROSSINGS := sf_0v9_0c,fs_0v9_70c,ff_0v9_70c,ss_0v9_0c_low,ff_1v1_70c_high
 CROSSING_BENCHES := otaeq pseudores ac stab seq_smoke
 JOBS ?= 2
 
-.PHONY: all netlist seq layout picture sim main signoff test crossings mismatch clean
+.PHONY: all netlist seq layout picture plots sim main signoff test crossings mismatch clean
 all: netlist seq
 
 netlist: $(NETLISTS)
@@ -62,6 +64,10 @@ build/layout/aegna_core.gds: layout/aegna_core.tcl
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 picture: build/layout/aegna_core.gds
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< doc/aegna_core_layout.png 1000
+
+# RUN: build/signoff/aegna after make signoff, or a signoff sim --out folder with ac, noise, tran
+plots:
+	$(PYTHON) scripts/plots.py $(RUN) doc/plots
 
 sim: netlist seq
 	signoff sim signoff/aegna.toml $(BENCH) --corner $(CORNER)

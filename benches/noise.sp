@@ -39,5 +39,7 @@ setplot noise2
 let vn = inoise_total * 1e6
 echo vn_uvrms = $&vn
 print all > noise_parts.txt
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end
