@@ -10,6 +10,7 @@
 #   make test                    the project's own tests (measurements, scripts, RTL bench)
 #   make crossings [JOBS=2]      block benches at the process crossings, into build/crossings (outside CI)
 #   make mismatch [JOBS=2]       the wake on 10 mismatch samples at tt, into build/mismatch (outside CI)
+#   make r9 [JOBS=2]             en low pulses on the sequencer's transistors at ss_cold (review R9), into build/r9 (outside CI)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
@@ -26,8 +27,11 @@ XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 CROSSINGS := sf_0v9_0c,fs_0v9_70c,ff_0v9_70c,ss_0v9_0c_low,ff_1v1_70c_high
 CROSSING_BENCHES := otaeq pseudores ac stab seq_smoke
 JOBS ?= 2
+R9_WIDTHS := 10n,1u,10u
+R9_SWEEP := 15n,20n,25n,30n,40n,50n,60n,65n,70n,75n,76n,77n,78n,79n,80n,85n,90n,100n
+R9_WAKE_SWEEP := 60n,78n,90n,100n,150n,300n
 
-.PHONY: all netlist seq layout picture plots sim main signoff test crossings mismatch clean
+.PHONY: all netlist seq layout picture plots sim main signoff test crossings mismatch r9 clean
 all: netlist seq
 
 netlist: $(NETLISTS)
@@ -93,6 +97,18 @@ mismatch: netlist seq
 	signoff sim benches/mismatch.toml wake --corner tt -j $(JOBS) \
 	  --out build/mismatch/runs 2>&1 | tee build/mismatch/signoff.log
 	$(PYTHON) scripts/figure_table.py build/mismatch/runs build/mismatch
+
+# edge 31 is in READY, edge 12 in mid-WAKE. The table lists every run, failures too,
+# and the script exits 1 when any run fails.
+r9: netlist seq
+	@mkdir -p build/r9
+	signoff sim benches/r9.toml r9_pulses --corner ss_cold --at edge=31,12 --at width=$(R9_WIDTHS) -j $(JOBS) \
+	  --out build/r9/cases 2>&1 | tee build/r9/signoff.log
+	signoff sim benches/r9.toml r9_pulses --corner ss_cold --at edge=31 --at width=$(R9_SWEEP) -j $(JOBS) \
+	  --out build/r9/sweep 2>&1 | tee -a build/r9/signoff.log
+	signoff sim benches/r9.toml r9_pulses --corner ss_cold --at edge=12 --at width=$(R9_WAKE_SWEEP) -j $(JOBS) \
+	  --out build/r9/wake_sweep 2>&1 | tee -a build/r9/signoff.log
+	$(PYTHON) scripts/r9_pulses.py table build/r9/cases build/r9/sweep build/r9/wake_sweep build/r9
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
