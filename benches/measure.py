@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""Aegna bench measurements: turn the data an ngspice deck wrote into figures.
-
-Each bench deck writes plain columns with ngspice's wrdata into its run folder
-(the current directory); `python3 benches/measure.py BENCH` reads them and
-prints one `name = number` line per figure, as benches.md defines them.  A
-figure that cannot be measured is not printed, so its row fails; a missing or
-garbled file is an error (exit 1).  Every bench first reads the run's log (run.log):
-a run whose operating point fell back to ngspice's transient one gives no figure at
-all (exit 1).
-
-wrdata writes, for every vector, a pair of columns (scale, value); complex
-vectors give (scale, real, imag).  The readers below take that layout.
-"""
 import math
 import os
 import sys

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""The channel model against the transistors at one corner (signoff command bench).
-
-The blocks are simulated first: aegna_core open loop (core_ol, and model_core for its
-noise density and input capacitance), its equation GBW (otaeq) and the input network
-(model_input). Their figures give the parameters of model/aegna_model.sv, which is then
-run in Icarus on a tone sweep (tb/aegna_model_tb.sv); its f_H is read from its own
-output. The channel's ac bench, run last, gives the transistor f_H that it is compared
-with, and nothing of that run goes into the model.
-"""
 import contextlib
 import io
 import math

@@ -1,33 +1,4 @@
-// aegna_seq: wake-up sequencer of the Aegna channel.
-//
-// Modes (architecture section 6):
-//   en=0           OFF    pd=1 rst_a=1 ready=0, set without the clock
-//   en=1 rst_n=0   HOLD   pd=0 rst_a=1 ready=0 (analog biases up, Cf shorted)
-//   en=1 rst_n=1   WAKE   N_R clocks with rst_a=1 after en is synchronised
-//                  SETTLE N_S clocks with rst_a=0, ready=0
-//                  READY  rst_a=0, ready=1
-//
-// Timeline from en rising, in clk rising edges after it:
-//   edge 1      first synchroniser flop
-//   edge 2      OFF flop (the second synchroniser stage) clears: pd falls,
-//               WAKE starts (HOLD instead while rst_n is low)
-//   edge 2+N_R  rst_a falls (SETTLE)
-//   edge 2+N_R+N_S  ready rises: 28 edges, at most 28 T = 0.85 ms at 32.768 kHz.
-// From rst_n rising (en high, OFF already clear) the rst_n synchroniser
-// takes the same 2 edges, so ready again comes on edge 2+N_R+N_S.
-//
-// R9: en low sets the OFF flop asynchronously, once it has cleared the en
-// synchroniser's first flop (no clock edge either way). Its output alone
-// forces pd and rst_a (by gates) and asynchronously clears the counter and
-// the ready flop; ready is also gated by en and rst_n directly and by the
-// synchroniser flops they clear, so no en glitch can leave ready high over
-// a restarting channel. Leaving OFF goes only through the en synchroniser;
-// rst_n never touches the OFF flop, so HOLD keeps the analog on. Every
-// output is a flop or a gate of flops and inputs that cannot glitch high
-// (see the output section): they drive analog switch gates.
-// The clock only advances the state: a stopped clock holds it.
-//
-// Each flop has one asynchronous control of constant value (dfrtp/dfstp).
+// Wake-up sequencer of the Aegna channel, clocked at 32.768 kHz.
 
 module aegna_seq #(
     parameter int unsigned N_R = 16,  // clocks with the input reset closed

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Table of every figure of a `signoff sim` output folder, one table per bench with a
-column per run (corner or sample), and each run's failures."""
 import csv
 import os
 import re

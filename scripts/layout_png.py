@@ -1,4 +1,3 @@
-"""Picture of a GDS for the documents: python3 layout_png.py GDS PNG [PIXELS] (KLayout's Python)."""
 import sys
 
 import klayout.db as db

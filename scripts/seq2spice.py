@@ -1,18 +1,4 @@
 #!/usr/bin/env python3
-"""Write Yosys's gate netlist of aegna_seq as a SPICE subcircuit of kit cells.
-
-    python3 scripts/seq2spice.py build/seq/aegna_seq_syn.v build/netlist/aegna_seq.spice
-
-The subcircuit is `.subckt <module> <module ports in order> vdd vss`. Each
-cell becomes an X line of the kit's sky130_fd_sc_hd SPICE subcircuit of the
-same name, with every port placed by its name as read from the kit's .subckt
-line, never by position: VPWR and VPB go to vdd, VGND and VNB to vss.
-Constants (if any are left after hilomap) go to the rails. An output pin left
-open gets a net of its own; an open input, an unknown cell or pin, a net with
-no driver or two drivers, or a port shorted to another port or a rail, stops
-the script with exit status 1.
-"""
-
 import argparse
 import os
 import re
@@ -364,7 +350,7 @@ def build(nl, subckts, liberty_text):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Yosys gate netlist of aegna_seq to a SPICE subcircuit of kit cells")
     ap.add_argument("verilog", help="gate netlist written by Yosys")
     ap.add_argument("spice", help="SPICE subcircuit to write")
     ap.add_argument("--cells", help="kit cell SPICE (default from $PDK_ROOT)")

@@ -1,7 +1,4 @@
-# Synthesis of aegna_seq to sky130_fd_sc_hd.
-# Run from the project root:  TMPDIR=/tmp yosys -q -c scripts/seq_synth.tcl
-# Writes build/seq/aegna_seq_syn.v (cells only) and build/seq/aegna_seq_stat.txt.
-# Tcl rather than .ys so that the Liberty path follows $PDK_ROOT.
+# Tcl rather than .ys, so that the Liberty path follows $PDK_ROOT
 
 set lib  $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out  build/seq

@@ -1,15 +1,4 @@
-// aegna_seq_en_tb: self-checking RTL bench of aegna_seq against en glitches,
-// a stopped clock, rst_n and unused counter codes (R9).
-//
-//   iverilog -g2012 -o build/seq/en_tb.vvp rtl/aegna_seq.sv tb/aegna_seq_en_tb.sv
-//   vvp -n build/seq/en_tb.vvp
-//
-// Prints `failures = N`; exits non-zero when N > 0. Checked throughout, from
-// rst_n first low: no X or Z on any output; pd_b = ~pd, rst_a_b = ~rst_a;
-// ready never 1 while pd or rst_a is 1; ready rises and pd falls only on a
-// clock edge. Checked in the cases: pd, rst_a high and ready low right
-// after en falls, with no clock edge between; ready on exactly the counted
-// edge after each en rise or rst_n release; a stopped clock holds the state.
+// Self-checking bench of aegna_seq against en glitches, a stopped clock, rst_n and unused codes.
 
 `timescale 1ns / 1ps
 

@@ -1,5 +1,3 @@
-"""Short tests of the bench measurements (benches/measure.py): signals with a
-known answer, worst-of picks in both orders, and inputs that must fail."""
 import contextlib
 import io
 import math

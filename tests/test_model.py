@@ -1,5 +1,3 @@
-"""Short tests of the model bench (benches/model.py) and of the model itself in Icarus:
-known answers, both signs of the error, and inputs that must fail."""
 import math
 import os
 import subprocess

@@ -1,4 +1,3 @@
-"""The typed-out schematics equal what their scripts write now."""
 import filecmp
 import os
 import subprocess

@@ -1,5 +1,3 @@
-"""The sequencer's own tests: the self-checking RTL bench (en glitches, stopped clock,
-rst_n, R9) in Icarus, and the SPICE writer's refusal of what it cannot map."""
 import os
 import subprocess
 import sys

@@ -1,5 +1,3 @@
-"""The sequencer benches' runner (benches/seqbench.py): logs that must give their count,
-and logs, files and models that must fail."""
 import os
 import shutil
 import subprocess

@@ -1,5 +1,3 @@
-"""The figure table of `make crossings` and `make mismatch` (scripts/figure_table.py):
-every run's figures in its column, and a failed run's reason instead of its figures."""
 import csv
 import os
 import subprocess

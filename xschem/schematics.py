@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the xschem schematics of aegna_ota, aegna_cmfb and aegna_bias.
-
-Each block is a list of devices joined by net labels (no wires), with the reason for
-each size in the text beside its group. The schematics are written beside this script,
-or into the folder given; edit the script, not its output.
-"""
 import os
 import sys
 
