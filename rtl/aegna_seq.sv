@@ -73,14 +73,15 @@ module aegna_seq #(
 
   // Outputs. pd is the OFF flop itself. rst_a is 1 while off_q is 1, and
   // rst_q is held set whenever off_q falls, so the OR cannot glitch low.
-  // ready: en and rst_n take it low a gate or two after they fall. The OFF
-  // flop is slow to show (its Q rises through the kit's high-Vt PMOS: pd
-  // rises about 100 ns after its set at ss 0.9 V 0 C), so en may be back
-  // high before pd has moved. en1_q and rs2_q are cleared by en and rst_n,
-  // and their clearing is what sets the OFF flop and rst_q; set again only
-  // on a clock edge, they keep ready low until pd_b and rdy_q have
-  // followed. ready rises only with rdy_q on a clock edge, the other
-  // inputs already high.
+  // ready: en and rst_n take it low a gate or two after they fall, so en may
+  // be back high before pd has moved. en1_q and rs2_q are cleared by en and
+  // rst_n, and their clearing is what sets the OFF flop and rst_q; set again
+  // only on a clock edge, they keep ready low until pd_b and rdy_q have
+  // followed. ready rises only with rdy_q on a clock edge, the other inputs
+  // already high. At ss 0.9 V 0 C (make r9) an en low pulse of 40 ns only
+  // dips ready, 50 to 77 ns clear en1_q and hold ready low to the next edge,
+  // and from 78 ns the OFF flop sets and the wake restarts; in none of these
+  // is ready high while pd or rst_a is.
   assign pd      = off_q;
   assign pd_b    = ~off_q;
   assign rst_a   = off_q | rst_q;

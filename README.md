@@ -15,8 +15,9 @@ Gmf = (1 + CL/Cc) Gm1 puts the Miller zero on the second pole.
 Every block is built as transistors and the core (the OTA with its Miller capacitors
 and the common-mode loop) is drawn in Magic. The drawn core is clean in DRC and
 matches in LVS, and the channel's sign-off simulates its extracted netlist in place of
-its schematic. The real-number model, the sequencer's benches and flow, and the
-datasheet are not built yet.
+its schematic. A real-number model in SystemVerilog takes its parameters from the block
+benches at each corner and runs with the sequencer's RTL. The datasheet
+(doc/datasheet.md) lists every figure with its source and run, and the main curves.
 
 ## Block diagram
 
@@ -48,7 +49,8 @@ T-switch whose middle node is held at vcm while open.
 The channel's figures come from `signoff sim signoff/aegna.toml BENCH --corner
 tt,ss_cold,ff_hot` (cmrr: `--corner tt --samples 30`), one bench at a time, and the
 core's from `signoff run signoff/aegna_core.toml`, all on the sources of commit d1caba6,
-2026-12-25.
+2026-12-25; the model's, the sequencer benches' and the flow's from `signoff sim` on
+commit fdd9d58 (model, seqtb, seqreset) and c6f2d61 (flow).
 Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C).
 "extracted" means the core's extracted netlist from its Magic layout, with the bias,
 input networks and sequencer from their schematics (junction areas and estimated
@@ -74,7 +76,12 @@ signed off: the drawn core alone (aegna_core) ends SIGNOFF PASS and the channel
 | startup, mV (<= 10) | 0.04 | 1.78 | 0.36 | extracted | met |
 | gm_ratio (6.3 to 7.7, tt) | 6.464 | | | schematic | met |
 | ff_zero (0.75 to 1.33, tt) | 0.840 | | | schematic | met |
-| model_fh, seq_bench, seq_reset, flow_route, flow_setup, flow_hold | not built | | | | pending |
+| model_fh, % (<= 10) | 1.86 | 1.94 | 2.56 | model against extracted | met |
+| seq_bench, failures (0) | 0 | | | RTL with the model | met |
+| seq_reset, failures (0) | 0 | | | RTL and synthesised netlist | met |
+| flow_route, violations (0) | 0 | | | stock OpenROAD flow | met |
+| flow_setup, ns (>= 0; ss_n40C_1v28 and ff_n40C_1v95, 5 % derate) | 3039.6 | | | stock OpenROAD flow | met |
+| flow_hold, ns (>= 0; same corners) | 0.151 | | | stock OpenROAD flow | met |
 | noise_stretch, uVrms (<= 6, tt; stretch) | 7.90 | | | extracted | missed (stretch) |
 | f_low, Hz (<= 0.5; stretch) | 0.094 | 0.080 | 0.216 | extracted | met |
 | pseudo_shift, mV (<= 10; project's own) | 1.18 | 1.20 | 2.22 | schematic | met |
@@ -137,9 +144,11 @@ their reason, into build/ (their results are in the design notes):
 | xschem/ | leaf schematics and symbols, typed out by schematics.py and aegna_input_sch.py |
 | netlist/ | hand-written SPICE above the leaves: aegna_afe (bias, core, inputs, wire loads), aegna (afe and sequencer) |
 | layout/ | aegna_core.tcl, the Magic script that draws the core |
-| rtl/, tb/ | the sequencer in SystemVerilog and its en-glitch bench |
-| scripts/ | the sequencer's synthesis and SPICE writer, the study tables, the layout picture |
-| benches/ | ngspice decks, one per bench, and measure.py, which turns their data into figures |
+| rtl/, tb/ | the sequencer in SystemVerilog; its en-glitch bench, the self-checking bench with the model (seqtb), the reset test (seqreset), the model's tone sweep |
+| model/ | aegna_model.sv, the channel's real-number model |
+| flow/ | the sequencer through the stock OpenROAD flow (sky130_fd_sc_hd) |
+| scripts/ | the sequencer's synthesis and SPICE writer, the study tables, the layout picture, the datasheet's curves |
+| benches/ | ngspice decks, one per bench, measure.py, which turns their data into figures, and the command benches (model, seqtb and seqreset, flow) |
 | signoff/ | the configurations (aegna: the channel, with the drawn core extracted; aegna_core: the drawn core alone), the locked limits copy, the pending list |
 | tests/ | tests of the measurements and scripts; faults/ holds the deliberate-bug patches |
-| doc/ | design notes (each design failure), the design review table, the layout picture |
+| doc/ | the datasheet with its curves (plots/), design notes (each design failure), the design review table, the layout picture |

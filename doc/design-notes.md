@@ -485,27 +485,34 @@ are the bench's own deck from `signoff sim`, edited in a scratch folder and reru
     30 % under the row) is not kept, the margin is now 15 %. `signoff sim tran
     --corner tt,ss_cold,ff_hot` with N_S = 10 on commit d1caba6: wake_ms 0.846 at every
     corner, wake_err_mv 0.05, 4.11, 0.49; startup err_mv 0.04, 1.78, 0.36.
+52. **Peaking near the lower corner at ff_hot.** The ac sweep of commit d1caba6 peaks at
+    40.87 dB at 0.94 Hz at ff_hot (tt and ss_cold stay flat at 40.00 and 39.99 dB, at
+    16 and 13 Hz), read off the bench's ac_h.txt when the datasheet's curves were made.
+    No row reads it, and its cause (the pseudo-resistor's drive, whose mid node is
+    carried onto the gate by CG, is the first suspect) has not been analysed.
 
 ## Crossings (make crossings)
 
-`make crossings` on commit 9407733 (schematic core), each block's shortest bench
-once at the five crossings. Misses are listed here and stay open; they are outside CI.
+`make crossings` on the sources of commit d1caba6 (the extracted core in the channel),
+each block's shortest bench once at the five crossings. Misses are listed here and stay
+open; they are outside CI. The table on commit 9407733 (schematic core) read the same
+misses.
 
 | figure | sf 0.9 V 0 C | fs 0.9 V 70 C | ff 0.9 V 70 C | ss 0.9 V 0 C, low passives | ff 1.1 V 70 C, high passives |
 |---|---|---|---|---|---|
-| ac gain_db | 39.994 | void | void | 40.010 | 39.967 |
-| ac fh_hz | 2997 | void | void | 3427 | 2467 |
-| ac fl_hz | 0.132 | void | void | 0.105 | 0.167 |
-| stab dm / cm / rst, deg | 98.1 / 71.7 / 48.0 | void | void | 97.1 / 75.8 / 51.0 | 98.7 / 67.8 / 49.7 |
-| otaeq gm_ratio | 6.466 | 5.448 | 6.398 | 6.482 | 6.466 |
-| otaeq zp_ratio | 0.918 | 0.780 | 0.848 | 0.842 | 0.908 |
-| otaeq gbw_ol_hz | 345 k | 245 k | 304 k | 389 k | 285 k |
+| ac gain_db | 39.990 | void | void | 40.008 | 39.971 |
+| ac fh_hz | 2427 | void | void | 2955 | 2574 |
+| ac fl_hz | 0.132 | void | void | 0.105 | 0.166 |
+| stab dm / cm / rst, deg | 96.7 / 73.5 / 63.7 | void | void | 96.0 / 75.8 / 63.6 | 99.2 / 71.5 / 50.8 |
+| otaeq gm_ratio | 6.445 | 5.187 | 6.370 | 6.469 | 6.447 |
+| otaeq zp_ratio | 0.883 | 0.755 | 0.817 | 0.814 | 0.871 |
+| otaeq gbw_ol_hz | 338 k | 188 k | 294 k | 383 k | 280 k |
 | otaeq worst headroom, mV | 51.8 (bias Ms1) | -11.7 (CMFB MA3) | 5.0 (Mn7) | 64.1 (bias Ms1) | 4.2 (Mn7) |
 | otaeq tail M0 Vds, mV | 155 | 560 | 476 | 172 | 581 |
 | pseudores r0_tohm | 3.33 | 2.68 | 2.10 | 4.93 | 2.13 |
 | pseudores gshift_abs_mv | 1.17 | 1.95 | 1.83 | 1.43 | 1.45 |
 | pseudores sw_shift_mv | 2.5e-7 | 0.145 | 0.020 | 2.5e-6 | 0.0016 |
-| seq_smoke ready / rst edges | 22 / 18 | 22 / 18 | 22 / 18 | 22 / 18 | 22 / 18 |
+| seq_smoke ready / rst edges | 28 / 18 | 28 / 18 | 28 / 18 | 28 / 18 | 28 / 18 |
 
 Open misses:
 
@@ -514,7 +521,7 @@ Open misses:
     otaeq, which builds the same core at those corners, solves; the difference is the
     input networks and their pseudo-resistor nodes. Not analysed yet.
 43. **Slow path pair out of headroom at fs 0.9 V 70 C.** The CMFB's MA3 (outp against
-    vcm) sits 11.7 mV inside its saturation limit, and gm_ratio reads 5.45 against the
+    vcm) sits 11.7 mV inside its saturation limit, and gm_ratio reads 5.19 against the
     6.3 to 7.7 of the row at tt (the row binds at tt only). Not mended yet.
 44. **Mn7 near triode at 70 C.** 5.0 and 4.2 mV of headroom at ff 0.9 V 70 C and ff 1.1 V
     70 C (4.3 mV at ff_hot); the cascode's gate line vbnc sits too close to fp. Not mended
@@ -522,19 +529,43 @@ Open misses:
 
 ## Mismatch (make mismatch)
 
-`make mismatch` on commit 9407733 (schematic core): the wake (tran to 2 ms) on 10
-fixed-seed mismatch samples at tt, each against its own READY operating point.
+`make mismatch` on the sources of commit d1caba6 (the extracted core in the channel):
+the wake (tran to 2 ms) on 10 fixed-seed mismatch samples at tt, each against its own
+READY operating point.
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| wake_err_mv | 2.53 | 1.05 | 1.14 | 4.20 | 1.36 | 1.65 | 1.94 | 1.49 | 1.47 | 1.04 |
-| output offset, mV (READY) | 2.42 | -1.08 | 0.99 | -0.77 | 0.55 | -4.16 | -1.29 | 2.59 | 0.24 | -3.00 |
-| output common mode, V | 0.484 | 0.482 | 0.494 | 0.507 | 0.485 | 0.470 | 0.496 | 0.487 | 0.481 | 0.477 |
-| power, nW | 672 | 711 | 652 | 587 | 526 | 606 | 554 | 581 | 614 | 638 |
+| wake_err_mv | 0.91 | 0.24 | 0.38 | 2.03 | 1.52 | 0.24 | 0.17 | 1.51 | 0.87 | 0.37 |
+| output offset, mV (READY) | 6.41 | -0.88 | -0.48 | -1.41 | -0.76 | 1.50 | -0.01 | 2.58 | 2.38 | -3.19 |
+| output common mode, V | 0.488 | 0.486 | 0.484 | 0.502 | 0.478 | 0.477 | 0.497 | 0.477 | 0.479 | 0.486 |
+| power, nW | 699 | 637 | 620 | 598 | 491 | 618 | 538 | 591 | 648 | 659 |
 
-Every sample settles within the 10 mV of the wake row (worst 4.20 mV, sample 4).
+Every sample settles within the 10 mV of the wake row (worst 2.03 mV, sample 4); wake
+0.846 ms on each. On commit 9407733 (schematic core, SETTLE 4 clocks) the worst was
+4.20 mV. Mismatch enters the extracted core as well, since its devices are the kit's.
 
-45. **Power over mismatch.** Three of the ten samples draw more than the 650 nW that the
-    power row allows at typical (672, 711 and 652 nW; 593 nW without mismatch). The row
-    is judged without mismatch, so this is a recorded figure; the spread comes from the
-    bias mirrors' ratios and is the next budget item to look at.
+45. **Power over mismatch.** Two of the ten samples draw more than the 650 nW that the
+    power row allows at typical (699 and 659 nW, with 648 nW next; on commit 9407733
+    three, at 672, 711 and 652 nW; 593 nW without mismatch). The row is judged without
+    mismatch, so this is a recorded figure; the spread comes from the bias mirrors'
+    ratios and is the next budget item to look at.
+
+## Sequencer en pulses (make r9)
+
+The r9 bench puts one en low pulse on the sequencer's transistors at ss_cold (ss, 0.9 V,
+0 C), a quarter period after a clock edge, in READY (edge 31) or mid-WAKE (edge 12).
+30 runs on the sources of commit c6f2d61, in six batches of the same cases as
+`make r9` (the target itself was not run as a whole); the table of every run is
+written by `scripts/r9_pulses.py`.
+
+| state at the pulse | en low, ns | what follows |
+|---|---|---|
+| READY | 10 to 30 | nothing moves (ready stays at 0.900 V) |
+| READY | 40 | ready dips for 42 ns and is back before the next edge |
+| READY | 50 to 77 | en1_q clears, ready low 22.9 us, high again on the first edge after en returns; no restart |
+| READY | 78 to 10 000 | pd high 53 us, rst_a high 541 us, ready back on edge 28: a clean restart |
+| WAKE | 10, 60, 78 | the wake goes on as if no pulse came |
+| WAKE | 90 to 10 000 | a clean restart, ready on edge 28 |
+
+In no run was ready high while pd or rst_a was (the closest, 0.013 V, at 1 and 10 us).
+Pulses that end on a clock edge and the other corners were not run.
