@@ -50,13 +50,15 @@ The channel's figures come from `signoff sim signoff/aegna.toml BENCH --corner
 tt,ss_cold,ff_hot` (cmrr: `--corner tt --samples 30`), one bench at a time, and the
 core's from `signoff run signoff/aegna_core.toml`, all on the sources of commit d1caba6,
 2026-12-25; the model's, the sequencer benches' and the flow's from `signoff sim` on
-commit fdd9d58 (model, seqtb, seqreset) and c6f2d61 (flow).
+commit fdd9d58 (model, seqtb, seqreset) and c6f2d61 (flow). The full run of `bash .ci/run`
+on a clean clone of commit 1d8f81b (the same circuit, benches and seeds) read every row
+of this table again with the same values.
 Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C).
 "extracted" means the core's extracted netlist from its Magic layout, with the bias,
 input networks and sequencer from their schematics (junction areas and estimated
 wire loads); "schematic" means every block from its schematic. Only SIGNOFF PASS is
-signed off: the drawn core alone (aegna_core) ends SIGNOFF PASS and the channel
-(aegna) SIGNOFF OPEN, with every open item and its reason in signoff/pending.
+signed off: in that full run the channel (aegna) and the drawn core alone
+(aegna_core) both end SIGNOFF PASS, and signoff/pending is empty.
 
 | row (limit) | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|
@@ -91,9 +93,11 @@ signed off: the drawn core alone (aegna_core) ends SIGNOFF PASS and the channel
 
 The drawn core is clean in Magic's and KLayout's DRC and matches its schematic in LVS
 (108 devices, 13 ports); it covers 61,091 um2 against the plan's 30,000 um2, with
-2679 fF of extracted wiring. The planted faults are caught: the CMFB's sense polarity
-swapped in schematic and layout alike (the gain row fails) and a metal2 strap between
-gp and gn in the layout (LVS).
+2679 fF of extracted wiring. The planted faults are caught in the full run: the CMFB's
+sense polarity swapped in schematic and layout alike (gain reads -40.6 to -38.0 dB), the
+output wire loads entered as 25 pF for 25 fF (model_fh 12.0 to 14.0 %), ready decoded
+one count late (seq_bench, 26 failures) and a metal2 strap between gp and gn in the
+layout (LVS: gp and gn shorted).
 
 The technique at tt (otaeq, schematic): Gm1/gma1 = 6.46, Gmf/((1 + CL/Cc) Gm1) = 0.840,
 n = 8.34, Cc = 2.20 pF, CL = 2.63 pF, GBW = 334 kHz (abs(A) f at 3 kHz) against

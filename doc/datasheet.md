@@ -51,7 +51,9 @@ Sources: "extracted" is the channel with the core's extracted netlist and the ot
 blocks from their schematics; "schematic" is every block from its schematic; "model"
 is the real-number model. Runs: S is `signoff sim signoff/aegna.toml BENCH --corner
 tt,ss_cold,ff_hot` on the sources of commit d1caba6 (cmrr with 30 fixed-seed mismatch
-samples at tt); C is `signoff run signoff/aegna_core.toml` on the same sources.
+samples at tt); C is `signoff run signoff/aegna_core.toml` on the same sources. The
+full run of `.ci/run` on a clean clone of commit 1d8f81b gave the same figures, with
+both configurations at SIGNOFF PASS.
 
 | figure (limit) | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|
