@@ -554,9 +554,9 @@ Every sample settles within the 10 mV of the wake row (worst 2.03 mV, sample 4);
 
 The r9 bench puts one en low pulse on the sequencer's transistors at ss_cold (ss, 0.9 V,
 0 C), a quarter period after a clock edge, in READY (edge 31) or mid-WAKE (edge 12).
-30 runs on the sources of commit c6f2d61, in six batches of the same cases as
-`make r9` (the target itself was not run as a whole); the table of every run is
-written by `scripts/r9_pulses.py`.
+`make r9 JOBS=6` on commit fa52fc5: 30 runs, 0 failed, the table of every run written
+by `scripts/r9_pulses.py` into build/r9 (the same figures as a first pass in six batches
+on the sources of commit c6f2d61).
 
 | state at the pulse | en low, ns | what follows |
 |---|---|---|
