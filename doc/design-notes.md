@@ -569,3 +569,11 @@ on the sources of commit c6f2d61).
 
 In no run was ready high while pd or rst_a was (the closest, 0.013 V, at 1 and 10 us).
 Pulses that end on a clock edge and the other corners were not run.
+
+Found by the reset test (tb/aegna_seqreset.sv), and left as designed: with en high from
+power-on, as in the startup bench, pd and pd_b are unknown in the RTL and in the
+synthesised netlist until the en synchroniser's second clock edge, because rst_n never
+touches the OFF flop; ready and rst_a are known throughout. The reset test checks that
+case from the third edge. The self-checking bench runs the RTL at zero delay, so it
+cannot tell whether ready's direct gating by en and rst_n is there; the transistor runs
+above are what show it.
