@@ -60,7 +60,7 @@ def run(bench, out_dir):
             raise BenchError("missing %s" % ", ".join(missing))
         image = os.path.join(out_dir, "%s_%s.vvp" % (bench, name))
         log = os.path.join(out_dir, "%s_%s.log" % (bench, name))
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", image] + sources,
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", "tb", "-o", image] + sources,
                                   capture_output=True, text=True)
         if compiled.returncode != 0:
             sys.stderr.write(compiled.stdout + compiled.stderr)

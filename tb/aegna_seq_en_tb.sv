@@ -21,10 +21,6 @@ module aegna_seq_en_tb;
   realtime glitch_ns[8] = '{0.2, 2, 5, 50, 1000, 20000, 45000, 100000};
 
   int  failures = 0;
-  bit  armed = 0;      // output checks on, from rst_n first low
-  bit  clk_on = 0;
-  int  n_edges = 0;
-  realtime t_edge = -1;
 
   task automatic fail(input string what);
     failures++;
@@ -32,31 +28,7 @@ module aegna_seq_en_tb;
              pd, rst_a, ready);
   endtask
 
-  // Clock: toggles while clk_on; a stopped clock keeps its level.
-  initial clk = 1'b0;
-  always #(HALF) if (clk_on) clk = ~clk;
-  always @(posedge clk) begin
-    n_edges++;
-    t_edge = $realtime;
-  end
-
-  // Invariants, looked at once the outputs have settled in the time step:
-  // on every output change, and on every input change and clock edge (an
-  // output stuck at X from the start changes never).
-  task automatic invariants();
-    // XOR reduction is X for any X or Z bit ($isunknown of a concatenation
-    // reads 1 in this Icarus).
-    if ((^{pd, pd_b, rst_a, rst_a_b, ready}) === 1'bx)
-      fail($sformatf("X or Z on an output: %b", {pd, pd_b, rst_a, rst_a_b, ready}));
-    if (pd_b !== ~pd) fail("pd_b is not ~pd");
-    if (rst_a_b !== ~rst_a) fail("rst_a_b is not ~rst_a");
-    if (ready === 1'b1 && (pd !== 1'b0 || rst_a !== 1'b0))
-      fail("ready high while pd or rst_a is high");
-  endtask
-  always @(pd or pd_b or rst_a or rst_a_b or ready) if (armed) #0.001 invariants();
-  always @(clk or en or rst_n or armed) if (armed) #0.001 invariants();
-  always @(posedge ready) if (armed && $realtime != t_edge) fail("ready rose without a clock edge");
-  always @(negedge pd)    if (armed && $realtime != t_edge) fail("pd fell without a clock edge");
+  `include "aegna_seq_checks.svh"
 
   task automatic expect_out(input logic e_pd, e_rst, e_rdy, input string what);
     if (pd !== e_pd || rst_a !== e_rst || ready !== e_rdy)

@@ -10,7 +10,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 class RtlBench(unittest.TestCase):
     def test_en_bench(self):
         out = os.path.join(tempfile.mkdtemp(), "en_tb.vvp")
-        subprocess.run(["iverilog", "-g2012", "-o", out, "rtl/aegna_seq.sv",
+        subprocess.run(["iverilog", "-g2012", "-I", "tb", "-o", out, "rtl/aegna_seq.sv",
                         "tb/aegna_seq_en_tb.sv"], cwd=ROOT, check=True)
         r = subprocess.run(["vvp", "-n", out], cwd=ROOT, capture_output=True, text=True)
         sys.stdout.write(r.stdout[-2000:])

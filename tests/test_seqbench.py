@@ -20,33 +20,33 @@ def case(name):
 
 class ParseLog(unittest.TestCase):
     def test_pass(self):
-        self.assertEqual(sb.parse_log(case("seqtb_pass.log"), 0), 0)
+        self.assertEqual(sb.parse_log(case("seqtb_pass.txt"), 0), 0)
 
     def test_failing_log_counts(self):
         # the planted late ready: one failure for each of the 26 wakes
-        self.assertEqual(sb.parse_log(case("seqtb_ready_late.log"), 1), 26)
+        self.assertEqual(sb.parse_log(case("seqtb_ready_late.txt"), 1), 26)
 
     def test_failing_log_with_exit_zero(self):
         with self.assertRaises(sb.BenchError):
-            sb.parse_log(case("seqtb_ready_late.log"), 0)
+            sb.parse_log(case("seqtb_ready_late.txt"), 0)
 
     def test_passing_log_with_exit_nonzero(self):
         with self.assertRaises(sb.BenchError):
-            sb.parse_log(case("seqtb_pass.log"), 1)
+            sb.parse_log(case("seqtb_pass.txt"), 1)
 
     def test_truncated(self):
         with self.assertRaises(sb.BenchError):
-            sb.parse_log(case("seqtb_truncated.log"), 1)
+            sb.parse_log(case("seqtb_truncated.txt"), 1)
 
     def test_count_disagrees(self):
-        lines = case("seqtb_ready_late.log").splitlines()
+        lines = case("seqtb_ready_late.txt").splitlines()
         lines.remove(next(ln for ln in lines if ln.startswith("FAIL at ")))
         with self.assertRaises(sb.BenchError):
             sb.parse_log("\n".join(lines), 1)
 
     def test_two_counts(self):
         with self.assertRaises(sb.BenchError):
-            sb.parse_log(case("seqtb_pass.log") + "failures = 0\n", 0)
+            sb.parse_log(case("seqtb_pass.txt") + "failures = 0\n", 0)
 
     def test_missing_file(self):
         with self.assertRaises(sb.BenchError):
@@ -75,6 +75,7 @@ class Runner(unittest.TestCase):
             os.makedirs(os.path.join(root, d))
         shutil.copy(os.path.join(ROOT, "rtl", "aegna_seq.sv"), os.path.join(root, "rtl"))
         shutil.copy(os.path.join(ROOT, "tb", "aegna_seqtb.sv"), os.path.join(root, "tb"))
+        shutil.copy(os.path.join(ROOT, "tb", "aegna_seq_checks.svh"), os.path.join(root, "tb"))
         shutil.copy(os.path.join(CASES, "seq_model_stuck.sv"),
                     os.path.join(root, "model", "aegna_model.sv"))
         r = self.run_in(root, "seqtb")
