@@ -311,6 +311,44 @@ def bench_startup():
     print("err_mv = %.4f" % (err * 1e3))
 
 
+# ready counts as a logic level only once the supply is above half its lowest level (0.9 V)
+VDD_LOGIC = 0.45
+
+
+def ready_rises(t, vdd, ready):
+    """Times at which ready becomes asserted (above half the supply, with the supply above
+    VDD_LOGIC); ready already high when the supply reaches VDD_LOGIC counts as a rise."""
+    high = (ready > vdd / 2) & (vdd >= VDD_LOGIC)
+    rises = []
+    for i in range(len(t)):
+        if high[i] and (i == 0 or not high[i - 1]):
+            if i == 0 or vdd[i - 1] < VDD_LOGIC:
+                rises.append(float(t[i]))
+                continue
+            a, b = ready[i - 1] - vdd[i - 1] / 2, ready[i] - vdd[i] / 2
+            rises.append(float(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)))
+    return rises
+
+
+def bench_poweron():
+    s = read_scalars("poweron_scalars.txt")
+    for k in ("vdd", "fin_dm", "fin_cm", "tramp"):
+        if k not in s:
+            raise MeasureError("poweron_scalars.txt lacks %s" % k)
+    t, (vdd, ready, outp, outn) = read_real("poweron_wave.txt", 4)
+    if t[-1] < s["tramp"]:
+        raise MeasureError("the run stopped at %g s, before the ramp's end" % t[-1])
+    rises = ready_rises(t, vdd, ready)
+    print("rises = %d" % len(rises))
+    if not rises:
+        return
+    dm, cm = outp - outn, (outp + outn) / 2
+    err = max(max(abs(float(np.interp(tr, t, x)) - xf) for x, xf in ((dm, s["fin_dm"]), (cm, s["fin_cm"])))
+              for tr in rises)
+    print("ready_ms = %.5f" % (rises[0] * 1e3))
+    print("err_mv = %.4f" % (err * 1e3))
+
+
 def bench_pdown():
     t, (ivdd, outp, outn) = read_real("pdown_wave.txt", 3)
     i1 = window_mean(t, -ivdd, 0.5e-3, 1e-3)
@@ -446,6 +484,7 @@ def bench_log_only():
 
 BENCHES = {"core_ol": bench_core_ol, "otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab,
            "cmrr": bench_cmrr, "tran": bench_tran, "wake": bench_wake, "startup": bench_startup,
+           "poweron": bench_poweron,
            "pdown": bench_pdown, "pseudores": bench_log_only, "seq_smoke": bench_log_only}
 
 

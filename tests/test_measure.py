@@ -302,6 +302,101 @@ class Tran(unittest.TestCase):
         self.assertEqual(run_bench(self.d, "tran")[0], 1)
 
 
+def poweron_case(folder, rises=((1.5e-3, 3e-3, 1e-3),), tramp=1e-3, vfinal=1.1, tstop=2.6e-3,
+                 ready_at_start=False):
+    """Synthetic power-on data: vdd ramps from 0 to vfinal in tramp; final values dm 1 mV and
+    cm 0.5 V. rises: (time, dm error, cm error) of each ready rise, ready high from each
+    rise to 0.1 ms after it (to the end for the last); the outputs carry the given errors
+    around each rise and sit at the final values elsewhere."""
+    t = np.linspace(0, tstop, int(tstop / 0.5e-6) + 1)
+    vdd = np.clip(t / tramp, 0, 1) * vfinal
+    dm = np.full_like(t, 1e-3)
+    cm = np.full_like(t, 0.5)
+    high = np.zeros_like(t, dtype=bool)
+    for k, (tr, edm, ecm) in enumerate(rises):
+        end = tr + 0.1e-3 if k + 1 < len(rises) else tstop + 1
+        high |= (t >= tr) & (t < end)
+        near = np.abs(t - tr) < 20e-6
+        dm[near] += edm
+        cm[near] -= ecm
+    if ready_at_start:
+        high |= True
+    ready = np.where(high, vdd, 0.0)
+    cols = []
+    for v in (vdd, ready, cm + dm / 2, cm - dm / 2):
+        cols += [t, v]
+    np.savetxt(os.path.join(folder, "poweron_wave.txt"), np.column_stack(cols))
+    with open(os.path.join(folder, "poweron_scalars.txt"), "w") as f:
+        f.write("vdd %g\nfin_dm 1e-3\nfin_cm 0.5\ntramp %g\n" % (vfinal, tramp))
+    copy_case("run_solved.txt", folder, "run.log")
+
+
+class PowerOn(unittest.TestCase):
+    def setUp(self):
+        self.d = tempfile.mkdtemp()
+
+    def test_known_answer(self):
+        poweron_case(self.d)
+        rc, fig = run_bench(self.d, "poweron")
+        self.assertEqual(rc, 0)
+        self.assertEqual(fig["rises"], 1)
+        self.assertAlmostEqual(fig["ready_ms"], 1.5, delta=0.001)
+        self.assertAlmostEqual(fig["err_mv"], 3.0, delta=0.01)
+
+    def test_worst_rise_in_both_orders(self):
+        poweron_case(self.d, rises=((1.2e-3, 2e-3, 0), (2.0e-3, 0, 7e-3)))
+        rc, fig = run_bench(self.d, "poweron")
+        self.assertEqual(fig["rises"], 2)
+        self.assertAlmostEqual(fig["ready_ms"], 1.2, delta=0.001)
+        self.assertAlmostEqual(fig["err_mv"], 7.0, delta=0.01)
+        poweron_case(self.d, rises=((1.2e-3, 0, 7e-3), (2.0e-3, 2e-3, 0)))
+        self.assertAlmostEqual(run_bench(self.d, "poweron")[1]["err_mv"], 7.0, delta=0.01)
+
+    def test_ready_high_from_power_up_counts(self):
+        # ready follows the supply from 0 V: a rise where the supply reaches VDD_LOGIC,
+        # with the outputs still at their values before the channel started
+        poweron_case(self.d, rises=(), ready_at_start=True)
+        d = np.loadtxt(os.path.join(self.d, "poweron_wave.txt"))
+        t = d[:, 0]
+        for col in (5, 7):
+            d[:, col] = np.where(t < 1.5e-3, 0.0, d[:, col])   # outputs at vss until 1.5 ms
+        np.savetxt(os.path.join(self.d, "poweron_wave.txt"), d)
+        rc, fig = run_bench(self.d, "poweron")
+        self.assertEqual(fig["rises"], 1)
+        self.assertAlmostEqual(fig["ready_ms"], m.VDD_LOGIC / 1.1, delta=0.002)
+        self.assertAlmostEqual(fig["err_mv"], 500.0, delta=0.01)
+
+    def test_falling_ready_is_no_rise(self):
+        poweron_case(self.d, rises=(), ready_at_start=True)
+        d = np.loadtxt(os.path.join(self.d, "poweron_wave.txt"))
+        d[:, 3] = np.where(d[:, 0] < 2e-3, d[:, 3], 0.0)     # ready falls at 2 ms
+        np.savetxt(os.path.join(self.d, "poweron_wave.txt"), d)
+        fig = run_bench(self.d, "poweron")[1]
+        self.assertEqual(fig["rises"], 1)
+        self.assertAlmostEqual(fig["ready_ms"], m.VDD_LOGIC / 1.1, delta=0.002)
+
+    def test_no_rise_prints_no_error(self):
+        poweron_case(self.d, rises=())
+        rc, fig = run_bench(self.d, "poweron")
+        self.assertEqual(rc, 0)
+        self.assertEqual(fig["rises"], 0)
+        self.assertNotIn("err_mv", fig)
+
+    def test_cut_short_or_garbled_fails(self):
+        poweron_case(self.d, tstop=0.8e-3)
+        self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+        poweron_case(self.d)
+        with open(os.path.join(self.d, "poweron_scalars.txt"), "w") as f:
+            f.write("vdd 1.1\nfin_dm 1e-3\ntramp 1e-3\n")              # fin_cm missing
+        self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+        poweron_case(self.d)
+        d = np.loadtxt(os.path.join(self.d, "poweron_wave.txt"))
+        np.savetxt(os.path.join(self.d, "poweron_wave.txt"), d[:, :6])      # three vectors
+        self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+        os.remove(os.path.join(self.d, "poweron_wave.txt"))
+        self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+
+
 OTAEQ_CASE = os.path.join(CASES, "otaeq")
 
 
