@@ -18,14 +18,14 @@ BENCH ?= ac
 RUN ?= build/signoff/aegna
 CORNER ?= tt
 
-LEAVES := aegna_ota aegna_cmfb aegna_core aegna_bias aegna_input
+LEAVES := aegna_ota aegna_cmfb aegna_core aegna_bias aegna_input aegna_por aegna_startup
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x \
 	--rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist
 
 CROSSINGS := sf_0v9_0c,fs_0v9_70c,ff_0v9_70c,ss_0v9_0c_low,ff_1v1_70c_high
-CROSSING_BENCHES := otaeq pseudores ac stab seq_smoke
+CROSSING_BENCHES := otaeq pseudores ac stab seq_smoke por dead
 JOBS ?= 2
 R9_WIDTHS := 10n,1u,10u
 R9_SWEEP := 15n,20n,25n,30n,40n,50n,60n,65n,70n,75n,76n,77n,78n,79n,80n,85n,90n,100n

@@ -31,7 +31,7 @@ Rrab rabd rst_a_b 1k
 * next stage: 2 pF per side
 CLp outp 0 2p
 CLn outn 0 2p
-xdut inp inn iref outp outn pd pd_b rst_a rst_a_b vdd 0 aegna_afe
+xdut inp inn iref outp outn pd pd_b rst_a rst_a_b dead vdd 0 aegna_afe
 * Mismatch samples once found a second operating point with both outputs high
 * (design notes, items 5 and 33); the operating point here has no node set, so
 * such a state shows as a failing figure.

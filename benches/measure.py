@@ -311,8 +311,10 @@ def bench_startup():
     print("err_mv = %.4f" % (err * 1e3))
 
 
-# ready counts as a logic level only once the supply is above half its lowest level (0.9 V)
-VDD_LOGIC = 0.45
+# ready is judged from the supply's lowest specified level, 0.9 V (less 1 % for the ramp's
+# end): under it the kit cells need not hold logic levels, and during a 10 us ramp at
+# ss_cold they do not.
+VDD_LOGIC = 0.891
 
 
 def ready_rises(t, vdd, ready):
@@ -330,11 +332,24 @@ def ready_rises(t, vdd, ready):
     return rises
 
 
+def ready_points(path):
+    """READY operating points against the supply: columns vdd, dm, cm; rows in any order,
+    supplies distinct. Returns the three columns sorted by supply."""
+    d = read_columns(path, 3)
+    d = d[np.argsort(d[:, 0])]
+    if len(d) < 1 or np.any(np.diff(d[:, 0]) <= 0):
+        raise MeasureError("%s: supplies not distinct" % path)
+    return d[:, 0], d[:, 1], d[:, 2]
+
+
 def bench_poweron():
     s = read_scalars("poweron_scalars.txt")
-    for k in ("vdd", "fin_dm", "fin_cm", "tramp"):
+    for k in ("vdd", "tramp"):
         if k not in s:
             raise MeasureError("poweron_scalars.txt lacks %s" % k)
+    ref_v, ref_dm, ref_cm = ready_points("poweron_ref.txt")
+    if abs(ref_v[-1] - s["vdd"]) > 1e-6:
+        raise MeasureError("poweron_ref.txt lacks the corner's supply")
     t, (vdd, ready, outp, outn) = read_real("poweron_wave.txt", 4)
     if t[-1] < s["tramp"]:
         raise MeasureError("the run stopped at %g s, before the ramp's end" % t[-1])
@@ -343,10 +358,47 @@ def bench_poweron():
     if not rises:
         return
     dm, cm = outp - outn, (outp + outn) / 2
-    err = max(max(abs(float(np.interp(tr, t, x)) - xf) for x, xf in ((dm, s["fin_dm"]), (cm, s["fin_cm"])))
-              for tr in rises)
+    err = 0.0
+    for tr in rises:
+        v = float(np.interp(tr, t, vdd))
+        if not (ref_v[0] - 1e-6 <= v <= ref_v[-1] + 1e-6):
+            raise MeasureError("ready rose at %.3f V, outside the READY points' %.3f to %.3f V"
+                               % (v, ref_v[0], ref_v[-1]))
+        fin_dm, fin_cm = np.interp(v, ref_v, ref_dm), np.interp(v, ref_v, ref_cm)
+        err = max(err, abs(float(np.interp(tr, t, dm)) - fin_dm), abs(float(np.interp(tr, t, cm)) - fin_cm))
     print("ready_ms = %.5f" % (rises[0] * 1e3))
     print("err_mv = %.4f" % (err * 1e3))
+
+
+def bench_por():
+    """release_v and assert_v: vdd where por crosses half the supply, falling on the
+    rising ramp and rising on the falling ramp; i_na over the last 0.5 ms of the hold."""
+    t, (vdd, por, ivdd) = read_real("por_wave.txt", 3)
+    top = int(np.argmax(vdd))
+    t_top = t[top]
+    if t[-1] < t_top + 2e-3 or vdd[-1] > 0.5 * vdd[top]:
+        raise MeasureError("the run stopped before the falling ramp")
+    high = por > vdd / 2
+    rel = next((i for i in range(1, top + 1) if high[i - 1] and not high[i] and vdd[i] > 0.1), None)
+    if rel is None or high[top]:
+        raise MeasureError("por never released on the rising ramp")
+    print("release_v = %.4f" % vdd[rel])
+    hold_end = t_top + 0.9e-3
+    asr = next((i for i in range(top + 1, len(t)) if high[i] and not high[i - 1] and t[i] > hold_end), None)
+    if asr is not None:
+        print("assert_v = %.4f" % vdd[asr])
+    print("i_na = %.4f" % (window_mean(t, -ivdd, hold_end - 0.5e-3, hold_end) * 1e9))
+
+
+def bench_dead():
+    """dead_level_v: the swept output level where dead falls through half the supply."""
+    v, (dead, vdd) = read_real("dead_sweep.txt", 2)
+    if v[0] > 1e-3 or dead[0] < vdd[0] / 2:
+        raise MeasureError("dead is not high with the outputs at vss")
+    level = first_crossing(v, dead - vdd / 2, 0.0, rising=False)
+    if level is None:
+        raise MeasureError("dead never fell in the sweep")
+    print("dead_level_v = %.4f" % level)
 
 
 def bench_pdown():
@@ -484,7 +536,7 @@ def bench_log_only():
 
 BENCHES = {"core_ol": bench_core_ol, "otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab,
            "cmrr": bench_cmrr, "tran": bench_tran, "wake": bench_wake, "startup": bench_startup,
-           "poweron": bench_poweron,
+           "poweron": bench_poweron, "por": bench_por, "dead": bench_dead,
            "pdown": bench_pdown, "pseudores": bench_log_only, "seq_smoke": bench_log_only}
 
 

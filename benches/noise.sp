@@ -27,7 +27,7 @@ Rra rad rst_a 1k noisy=0
 Rrab rabd rst_a_b 1k noisy=0
 CLp outp 0 2p
 CLn outn 0 2p
-xdut inp inn iref outp outn pd pd_b rst_a rst_a_b vdd 0 aegna_afe
+xdut inp inn iref outp outn pd pd_b rst_a rst_a_b dead vdd 0 aegna_afe
 
 .control
 set num_threads=1

@@ -6,16 +6,22 @@
 * Figures (benches/measure.py poweron):
 *  err_mv    worst deviation of the differential and common-mode outputs, at each rise of
 *            ready, from the READY operating point of an identical aegna_afe in the same
-*            deck (own supply, held in READY)
+*            deck (own supply, held in READY) at the supply of that moment
 *  ready_ms  first rise of ready; rises, the number of rises
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/aegna_afe.spice
 .include $ROOT/netlist/aegna.spice
 .include $ROOT/benches/edges.inc
 .option gmin=1e-15 abstol=1e-15
-.param tramp=1m rst_hold=0 tstop=2.6m
+* tmax: the solver's largest step; a run that decides ready's timing is checked once at a
+* ten times finer step. refs: READY points below the corner's supply, in 50 mV steps, for
+* ramps slower than the wake, where ready rises before the supply has ended its ramp.
+.param tramp=1m rst_hold=0 tstop=2.3m tmax=0.5u refs=0
 .csparam tramp_s={tramp}
 .csparam tstop_s={tstop}
+.csparam tmax_s={tmax}
+.csparam vdd_s={vdd}
+.csparam refs_s={refs}
 
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 * REFERENCE, 1 GOhm and 5 pF on the pin
@@ -50,20 +56,26 @@ Rra2 0 ra2 1k
 Rrab2 vdd2 ra2b 1k
 CLp2 outp2 0 2p
 CLn2 outn2 0 2p
-xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b vdd2 0 aegna_afe
+xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b dead2 vdd2 0 aegna_afe
 
 .control
 set num_threads=1
-save v(vdd) v(vdd2) v(outp2) v(outn2) v(ready) v(outp) v(outn) v(xdut.pd) v(rst_n)
-op
-let fdm = v(outp2) - v(outn2)
-let fcm = (v(outp2) + v(outn2)) / 2
-let vddv = v(vdd2)
-echo "vdd $&vddv" > poweron_scalars.txt
-echo "fin_dm $&fdm" >> poweron_scalars.txt
-echo "fin_cm $&fcm" >> poweron_scalars.txt
+save v(vdd) v(outp2) v(outn2) v(ready) v(outp) v(outn) v(xdut.pd) v(rst_n)
+echo "vdd $&vdd_s" > poweron_scalars.txt
 echo "tramp $&tramp_s" >> poweron_scalars.txt
-tran 0.5u $&tstop_s
+* READY points of the reference, at the corner's supply and refs steps under it
+let vs = vdd_s
+let vlow = vdd_s - 0.05 * refs_s - 0.001
+while vs > vlow
+  alter vdd2 dc = vs
+  op
+  let fdm = v(outp2) - v(outn2)
+  let fcm = (v(outp2) + v(outn2)) / 2
+  echo "$&vs $&fdm $&fcm" >> poweron_ref.txt
+  let vs = vs - 0.05
+end
+alter vdd2 dc = vdd_s
+tran $&tmax_s $&tstop_s
 wrdata poweron_wave.txt v(vdd) v(ready) v(outp) v(outn)
 wrdata poweron_pd.txt v(xdut.pd) v(rst_n)
 .endc

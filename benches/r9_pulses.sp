@@ -24,8 +24,11 @@ Ren ens en 1k noisy=0
 xrst rsts 0 bench_step t0=20u v1={vdd}
 Rrst rsts rst_n 1k noisy=0
 
-Xseq clk en rst_n pd pd_b rst_a rst_a_b ready vdd vss aegna_seq
+Xseq clk en rst_n por dead pd pd_b rst_a rst_a_b ready vdd vss aegna_seq
 Vss vss 0 0
+* The power-on reset and the start-up detector are the analog's: both low here.
+Rpor vss por 1k noisy=0
+Rdead vss dead 1k noisy=0
 
 * Each output drives analog switch gates: 20 fF each.
 Cpd pd 0 20f

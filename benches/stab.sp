@@ -1,5 +1,6 @@
 * stab: loop gains of aegna_afe and their phase margins (dm_pm_deg, cm_pm_deg, rst_pm_deg)
-* The bench wires aegna_afe's blocks itself (bias, core, two inputs, the same wire loads)
+* The bench wires aegna_afe's blocks itself (bias, core, two inputs, start-up detector, the
+* same wire loads)
 * so that probes can sit in the nets between blocks:
 *  - differential loop: Middlebrook voltage injection in series with the OTA inputs
 *    (gp, gn), antiphase on the two sides; the OTA gate (under 1 pF) is a far higher
@@ -36,7 +37,8 @@ xbias iref pd pd_b vbp vbpc vbn vbnc vbcm vcmb vdd 0 aegna_bias
 xcore gpc gnc outp outn vcmc vbp vbpc vbnc vbcm pd pd_b vdd 0 aegna_core
 xinp inp gpn outp vcmb vbn pd rst_a rst_a_b vdd 0 aegna_input
 xinn inn gnn outn vcmb vbn pd rst_a rst_a_b vdd 0 aegna_input
-xwires gpn gnn outp outn vbp vbpc vbn vbnc vbcm vcmb pd pd_b rst_a rst_a_b 0 aegna_afe_wires
+xstart outp outn vbcm pd_b dead vdd 0 aegna_startup
+xwires gpn gnn outp outn vbp vbpc vbn vbnc vbcm vcmb pd pd_b rst_a rst_a_b dead 0 aegna_afe_wires
 Vxp gpc gpn dc 0 ac 0
 Vxn gnc gnn dc 0 ac 0
 Vxc vcmc vcmb dc 0 ac 0

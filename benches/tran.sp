@@ -37,7 +37,7 @@ Rra2 0 ra2 1k
 Rrab2 vdd2 ra2b 1k
 CLp2 outp2 0 2p
 CLn2 outn2 0 2p
-xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b vdd2 0 aegna_afe
+xref inp2 inn2 iref2 outp2 outn2 pd2 pd2b ra2 ra2b dead2 vdd2 0 aegna_afe
 
 .control
 set num_threads=1

@@ -1,8 +1,9 @@
 * wake_self: the wake of aegna on a mismatch sample, against that sample's own READY state
-* The blocks of aegna (aegna_afe and aegna_seq) are linked through 1 Ohm. For one operating
-* point the links open and bench sources hold the front end in READY: its outputs there
-* are the final values. A second channel in the deck, as in tran, would draw its own
-* mismatch. Same stimulus as tran, stopped at 2 ms (benches/measure.py wake).
+* The blocks of aegna (aegna_afe, aegna_por and aegna_seq) are linked as in aegna, pd,
+* pd_b, rst_a and rst_a_b through 1 Ohm. For one operating point those links open and
+* bench sources hold the front end in READY: its outputs there are the final values. A
+* second channel in the deck, as in tran, would draw its own mismatch. Same stimulus as
+* tran, stopped at 2 ms (benches/measure.py wake).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/netlist/aegna_afe.spice
 .include $ROOT/benches/edges.inc
@@ -10,8 +11,9 @@
 
 .include $ROOT/benches/tran_stimulus.inc
 
-xafe inp inn iref outp outn pd pd_b rst_a rst_a_b vdd 0 aegna_afe
-xseq clk en rst_n qpd qpd_b qrst_a qrst_a_b ready vdd 0 aegna_seq
+xafe inp inn iref outp outn pd pd_b rst_a rst_a_b dead vdd 0 aegna_afe
+xpor por vdd 0 aegna_por
+xseq clk en rst_n por dead qpd qpd_b qrst_a qrst_a_b ready vdd 0 aegna_seq
 Cready ready 0 20f
 
 * LINKS AND READY SOURCES

@@ -5,12 +5,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # INPUTS
-# en and rst_n come from the host with no relation to clk. Each is synchronised
-# before it releases a flop, and its asynchronous clear is judged on transistors
-# (en pulses of review finding R9), so both are false paths here.
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en rst_n}]
-set_input_delay 0 -clock clk [get_ports {en rst_n}]
-set_false_path -from [get_ports {en rst_n}]
+# en and rst_n come from the host, por and dead from the channel's analog, all with
+# no relation to clk. Each is synchronised before it releases a flop, and its
+# asynchronous set or clear is judged on transistors (en pulses of review finding R9,
+# the power-on runs), so all four are false paths here.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk en rst_n por dead}]
+set_input_delay 0 -clock clk [get_ports {en rst_n por dead}]
+set_false_path -from [get_ports {en rst_n por dead}]
 
 # OUTPUTS
 # Each output drives analog switch gates, about 20 fF, and must settle within

@@ -10,7 +10,9 @@ module aegna_model #(
     parameter real    NOISE_FC_HZ   = 50.0,     // 1/f corner of the input-referred noise
     parameter integer NOISE_SEED    = 1,        // 0 turns the noise off
     parameter real    VCM_V         = 0.45,     // output common mode in WAKING and READY
-    parameter real    T_SETTLE_S    = 0.2e-3,   // pd falling to the outputs at VCM_V, within 1 %
+    parameter real    T_START_S     = 0.0,      // pd falling to the outputs leaving vss
+    parameter real    T_SETTLE_S    = 0.2e-3,   // outputs leaving vss to VCM_V, within 1 %
+    parameter real    V_DEAD_V      = 0.2,      // start-up detector: both outputs under it
     parameter real    VOUT_MAX_V    = 0.45,     // differential clip, half a supply per side
     parameter real    DT_S          = 1.0e-6    // model time step
 ) (
@@ -21,6 +23,7 @@ module aegna_model #(
     input  real        inn,
     output real        outp,
     output real        outn,
+    output logic       dead,
     output logic [1:0] state
 );
 
@@ -74,8 +77,11 @@ module aegna_model #(
     else            state = WAKING;
   end
 
+  // START-UP DETECTOR
+  assign dead = (outp < V_DEAD_V) && (outn < V_DEAD_V);
+
   // SIGNAL PATH
-  real v_in, v_low, v_band, v_out, v_cm;
+  real v_in, v_low, v_band, v_out, v_cm, t_on;
 
   initial begin
     seed = NOISE_SEED;
@@ -89,6 +95,7 @@ module aegna_model #(
     v_band = 0.0;
     v_out = 0.0;
     v_cm = 0.0;
+    t_on = 0.0;
     outp = 0.0;
     outn = 0.0;
     forever begin
@@ -114,7 +121,11 @@ module aegna_model #(
     if (v_out > VOUT_MAX_V) v_out = VOUT_MAX_V;
     if (v_out < -VOUT_MAX_V) v_out = -VOUT_MAX_V;
 
-    if (pd) v_cm = 0.0;
+    // The outputs rest at vss for T_START_S after power-down ends (bias and start-up
+    // aid), then settle to VCM_V.
+    if (pd) t_on = 0.0;
+    else t_on += DT_S;
+    if (pd || t_on < T_START_S) v_cm = 0.0;
     else v_cm = A_CM * v_cm + (1.0 - A_CM) * VCM_V;
 
     if (pd) begin

@@ -7,6 +7,8 @@ module aegna_seq #(
     input  logic clk,
     input  logic en,
     input  logic rst_n,
+    input  logic por,      // power-on reset, high while the supply is low
+    input  logic dead,     // start-up detector, high while both outputs sit near vss
     output logic pd,
     output logic pd_b,
     output logic rst_a,
@@ -23,6 +25,8 @@ module aegna_seq #(
   logic [CW-1:0] cnt_q;       // clocks counted since WAKE started
   logic          rst_q;       // registered rst_a of WAKE and SETTLE
   logic          rdy_q;       // registered ready
+  logic          dead1_q;     // dead, set asynchronously, released on an edge
+  logic          dead2_q;     // dead, synchronised
 
   // Counter and output flops are cleared by the OFF flop, or by rst_n
   // through its synchroniser, so that both clears release on a clock edge
@@ -33,21 +37,45 @@ module aegna_seq #(
   // next edge sets OFF, which clears the counter, and the wake restarts.
   wire bad = (cnt_q > CW'(N_T));
 
+  // START-UP DETECTOR
+  // While both outputs still sit at vss the count holds on the last code of
+  // WAKE, with the input reset closed; dead after the release restarts the
+  // count from zero. A normal wake leaves vss within a few clocks, long
+  // before the stall code, so ready still rises on edge N_R + N_S + 2. The
+  // detector never sets OFF: OFF clamps the outputs to vss, which would hold
+  // dead high for good.
+  wire stall   = dead2_q & (cnt_q == CW'(N_R - 1));
+  wire restart = dead2_q & (cnt_q >= CW'(N_R)) & ~bad;
+
   logic [CW-1:0] cnt_d;
   always_comb begin
     cnt_d = cnt_q;
-    if (cnt_q < CW'(N_T)) cnt_d = cnt_q + 1'b1;
+    if (restart)                       cnt_d = '0;
+    else if (!stall && cnt_q < CW'(N_T)) cnt_d = cnt_q + 1'b1;
   end
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) en1_q <= 1'b0;
-    else     en1_q <= 1'b1;
+  always_ff @(posedge clk or posedge dead)
+    if (dead) dead1_q <= 1'b1;
+    else      dead1_q <= 1'b0;
+
+  always_ff @(posedge clk or negedge clr_n)
+    if (!clr_n) dead2_q <= 1'b0;
+    else        dead2_q <= dead1_q;
+
+  // The power-on reset clears en1_q and sets the OFF flop like en low, so
+  // every flop that can hold ready is cleared while the supply is low, and
+  // the wake starts from the synchroniser once it is up.
+  wire en1_clr_n = en & ~por;
+
+  always_ff @(posedge clk or negedge en1_clr_n)
+    if (!en1_clr_n) en1_q <= 1'b0;
+    else           en1_q <= 1'b1;
 
   // The OFF flop is set by en low once en1_q has cleared: any en pulse that
   // moves pd has first cleared en1_q, which holds ready low until a clock
   // edge (see the outputs). A pulse that clears en1_q alone drops ready for
   // under one clock and restarts nothing.
-  wire off_set_n = en | en1_q;
+  wire off_set_n = (en | en1_q) & ~por;
 
   always_ff @(posedge clk or negedge off_set_n)
     if (!off_set_n) off_q <= 1'b1;
@@ -81,11 +109,12 @@ module aegna_seq #(
   // already high. At ss 0.9 V 0 C (make r9) an en low pulse of 40 ns only
   // dips ready, 50 to 77 ns clear en1_q and hold ready low to the next edge,
   // and from 78 ns the OFF flop sets and the wake restarts; in none of these
-  // is ready high while pd or rst_a is.
+  // is ready high while pd or rst_a is. dead1_q takes ready low a gate after
+  // dead rises, and dead2_q keeps it low until the restart has cleared rdy_q.
   assign pd      = off_q;
   assign pd_b    = ~off_q;
   assign rst_a   = off_q | rst_q;
   assign rst_a_b = ~rst_a;
-  assign ready   = rdy_q & ~off_q & en1_q & rs2_q & en & rst_n;
+  assign ready   = rdy_q & ~off_q & en1_q & rs2_q & en & rst_n & ~dead1_q & ~dead2_q;
 
 endmodule

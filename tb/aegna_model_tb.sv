@@ -16,7 +16,7 @@ module aegna_model_tb;
 
   localparam real PI = 3.14159265358979;
 
-  logic       pd, rst_a, ready;
+  logic       pd, rst_a, ready, dead;
   real        inp, inn, outp, outn;
   logic [1:0] state;
 

@@ -1,4 +1,4 @@
-// Self-checking bench of aegna_seq against en glitches, a stopped clock, rst_n and unused codes.
+// Self-checking bench of aegna_seq against en glitches, a stopped clock, rst_n, por, dead and unused codes.
 
 `timescale 1ns / 1ps
 
@@ -12,7 +12,7 @@ module aegna_seq_en_tb;
   localparam int K_SETTLE = N_SYNC + N_R + (N_S - 1) / 2;  // one in SETTLE
   localparam realtime HALF = 15258.789;  // 32.768 kHz
 
-  logic clk, en, rst_n;
+  logic clk, en, rst_n, por, dead;
   logic pd, pd_b, rst_a, rst_a_b, ready;
 
   aegna_seq #(.N_R(N_R), .N_S(N_S)) dut (.*);
@@ -47,11 +47,12 @@ module aegna_seq_en_tb;
   // every edge. With stop_at > 0 the clock stops after that edge, at level
   // stop_lvl, for stop_ns, and the outputs must not move meanwhile.
   task automatic wake(input int pd_edge, input string what, input int stop_at = 0,
-                      input realtime stop_ns = 0, input logic stop_lvl = 1'b1);
-    for (int k = 1; k <= N_ALL + 3; k++) begin
+                      input realtime stop_ns = 0, input logic stop_lvl = 1'b1,
+                      input int rst_edge = N_SYNC + N_R, input int rdy_edge = N_ALL);
+    for (int k = 1; k <= rdy_edge + 3; k++) begin
       @(posedge clk);
       #1;
-      expect_out(k < pd_edge, k < N_SYNC + N_R, k >= N_ALL,
+      expect_out(k < pd_edge, k < rst_edge, k >= rdy_edge,
                  $sformatf("%s, edge %0d", what, k));
       if (k == stop_at) begin
         logic [2:0] held;
@@ -85,8 +86,31 @@ module aegna_seq_en_tb;
     wake(N_SYNC, $sformatf("%s, wake after it", what));
   endtask
 
+  // The start-up detector high for hold_edges clock edges from the middle of a low
+  // phase after edge from_edge of a wake after en rose. Held past the stall code, the
+  // count waits there and rst_a falls on the third edge after dead falls.
+  task automatic dead_in_wake(input int from_edge, input int hold_edges, input string what);
+    int rst_edge;
+    mid_low();
+    en = 1'b0;
+    #1000 en = 1'b1;
+    rst_edge = from_edge + hold_edges + 3;
+    if (rst_edge < N_SYNC + N_R) rst_edge = N_SYNC + N_R;
+    fork
+      wake(N_SYNC, what, 0, 0, 1'b1, rst_edge, rst_edge + N_S);
+      begin
+        repeat (from_edge) @(posedge clk);
+        #(HALF / 2) dead = 1'b1;
+        repeat (hold_edges) @(posedge clk);
+        #(HALF / 2) dead = 1'b0;
+      end
+    join
+  endtask
+
   initial begin
     $timeformat(-9, 3, " ns", 0);
+    por = 1'b0;
+    dead = 1'b0;
     en = 1'b0;
     rst_n = 1'b0;
     #1 armed = 1;
@@ -181,6 +205,57 @@ module aegna_seq_en_tb;
     rst_n = 1'b1;
     wake(0, "rst_n released after HOLD");
 
+    // POWER-ON RESET
+    // por alone defines OFF with en and rst_n high, with or without the clock,
+    // and its release starts a wake through the en synchroniser.
+    mid_low();
+    clk_on = 0;
+    por = 1'b1;
+    #0.5 expect_out(1'b1, 1'b1, 1'b0, "por high in READY, clock stopped");
+    #100000 expect_out(1'b1, 1'b1, 1'b0, "por high, clock stopped");
+    clk_on = 1;
+    repeat (5) @(posedge clk);
+    #1 expect_out(1'b1, 1'b1, 1'b0, "por high, clock running");
+    mid_low();
+    por = 1'b0;
+    wake(N_SYNC, "por released");
+    mid_low();
+    por = 1'b1;
+    #2 por = 1'b0;
+    wake(N_SYNC, "a 2 ns por pulse in READY");
+    mid_low();
+    en = 1'b0;
+    #1000 en = 1'b1;
+    repeat (K_WAKE) @(posedge clk);
+    mid_low();
+    por = 1'b1;
+    #40000 por = 1'b0;
+    wake(N_SYNC, "a 40 us por pulse mid-WAKE");
+
+    // START-UP DETECTOR
+    // Released before the stall code, dead changes nothing; held past it, the
+    // count waits; in SETTLE or READY it restarts the count from zero.
+    dead_in_wake(1, 10, "dead to edge 11 of a wake");
+    dead_in_wake(1, 40, "dead to edge 41 of a wake");
+    dead_in_wake(N_SYNC + N_R - 2, 1, "dead for one edge at the stall code");
+    for (int k = 0; k < 2; k++) begin
+      mid_low();
+      if (k == 0) begin
+        en = 1'b0;
+        #1000 en = 1'b1;
+        repeat (K_SETTLE) @(posedge clk);
+        mid_low();
+      end
+      // ready low at once; the restart on the second edge closes the reset for
+      // N_R clocks and SETTLE follows
+      dead = 1'b1;
+      #0.5 expect_out(1'b0, 1'b0, 1'b0, "right after dead rose");
+      #1000 dead = 1'b0;
+      @(posedge clk);
+      #1 expect_out(1'b0, 1'b0, 1'b0, "first edge after a dead pulse");
+      wake(0, k == 0 ? "dead pulse mid-SETTLE" : "dead pulse in READY", 0, 0, 1'b1,
+           N_R + 1, N_R + N_S + 1);
+    end
     // Unused counter codes: the next edge decodes OFF, then a full wake.
     for (int c = N_R + N_S + 1; c < 2 ** $bits(dut.cnt_q); c++) begin
       mid_low();

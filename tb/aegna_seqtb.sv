@@ -22,16 +22,30 @@ module aegna_seqtb;
   localparam realtime T_REST = 1.0e6;     // READY rest after each wake
   localparam realtime T_MEAN = 0.25e6;    // averaging window at its end
   localparam realtime T_LIMIT = 200.0e6;  // simulated time limit
+  localparam real T_SLOW_S = 1.5e-3;      // a second channel's outputs leave vss this late
 
   localparam logic [1:0] OFF = 2'd0, WAKING = 2'd1, READY = 2'd2;
 
-  logic clk, en, rst_n;
+  logic clk, en, rst_n, por, dead;
   logic pd, pd_b, rst_a, rst_a_b, ready;
   real  inp, inn, outp, outn;
   logic [1:0] state;
 
-  aegna_seq seq (.clk, .en, .rst_n, .pd, .pd_b, .rst_a, .rst_a_b, .ready);
-  aegna_model model (.pd, .rst_a, .ready, .inp, .inn, .outp, .outn, .state);
+  aegna_seq seq (.clk, .en, .rst_n, .por, .dead, .pd, .pd_b, .rst_a, .rst_a_b, .ready);
+  aegna_model model (.pd, .rst_a, .ready, .inp, .inn, .outp, .outn, .dead, .state);
+
+  // A second channel on the same clock whose outputs rest at vss for T_SLOW_S after
+  // power-down ends, past the stall code: its count must wait for them.
+  logic en_slow, pd_slow, pd_b_slow, rst_a_slow, rst_a_b_slow, ready_slow, dead_slow;
+  real  outp_slow, outn_slow;
+  logic [1:0] state_slow;
+
+  aegna_seq seq_slow (.clk, .en(en_slow), .rst_n, .por, .dead(dead_slow), .pd(pd_slow),
+                      .pd_b(pd_b_slow), .rst_a(rst_a_slow), .rst_a_b(rst_a_b_slow),
+                      .ready(ready_slow));
+  aegna_model #(.T_START_S(T_SLOW_S)) model_slow (
+      .pd(pd_slow), .rst_a(rst_a_slow), .ready(ready_slow), .inp, .inn, .outp(outp_slow),
+      .outn(outn_slow), .dead(dead_slow), .state(state_slow));
 
   // Electrodes at rest.
   initial begin
@@ -189,6 +203,51 @@ module aegna_seqtb;
     wake(0, $sformatf("%s, wake after it", what));
   endtask
 
+  // The slow channel from en rising: ready never high while dead, the reset held
+  // until the third edge after dead falls, ready N_S edges later, and the outputs
+  // at ready within V_SETTLED of their READY values.
+  task automatic slow_start();
+    int k = 0, k_alive = -1, k_rst = -1, k_rdy = -1;
+    real dm_rdy, cm_rdy, dm = 0.0, cm = 0.0;
+    mid_low();
+    en_slow = 1'b1;
+    while (k_rdy < 0 && k < 200) begin
+      @(posedge clk);
+      #1;
+      k++;
+      if (ready_slow === 1'b1 && dead_slow === 1'b1) fail("slow start: ready high while dead");
+      if (k_alive < 0 && dead_slow === 1'b0) k_alive = k;
+      if (k_rst < 0 && rst_a_slow === 1'b0) k_rst = k;
+      if (k_rdy < 0 && ready_slow === 1'b1) begin
+        k_rdy = k;
+        dm_rdy = outp_slow - outn_slow;
+        cm_rdy = (outp_slow + outn_slow) / 2.0;
+      end
+    end
+    if (k_rdy < 0) begin
+      fail("slow start: ready never rose");
+      return;
+    end
+    if (k_alive < N_SYNC + N_R)
+      fail($sformatf("slow start: outputs up on edge %0d, before the stall code", k_alive));
+    if (k_rst != k_alive + 2)
+      fail($sformatf("slow start: reset opened on edge %0d, outputs up on edge %0d", k_rst, k_alive));
+    if (k_rdy != k_rst + N_S)
+      fail($sformatf("slow start: ready on edge %0d, reset opened on edge %0d", k_rdy, k_rst));
+    #(T_REST - T_MEAN);
+    repeat (50) begin
+      #(T_MEAN / 50);
+      dm += (outp_slow - outn_slow) / 50;
+      cm += (outp_slow + outn_slow) / 2.0 / 50;
+    end
+    if ((dm_rdy > dm ? dm_rdy - dm : dm - dm_rdy) > V_SETTLED ||
+        (cm_rdy > cm ? cm_rdy - cm : cm - cm_rdy) > V_SETTLED)
+      fail("slow start: outputs at ready off READY");
+    if (ready_slow !== 1'b1) fail("slow start: left READY during the rest");
+    $display("slow start: outputs up on edge %0d, reset opened on edge %0d, ready on edge %0d",
+             k_alive, k_rst, k_rdy);
+  endtask
+
   realtime pulse_ns[3] = '{10, 1000, 10000};
 
   initial begin
@@ -202,15 +261,19 @@ module aegna_seqtb;
     $timeformat(-9, 3, " ns", 0);
 
     // POWER-ON
-    // en and rst_n go from X to low with the clock running, as in the
-    // channel (rst_n released at 20 us, en at 100 us).
+    // The power-on reset holds both channels in OFF from the start; en and
+    // rst_n go from X to low with the clock running, as in the channel (por
+    // released at 10 us, rst_n at 20 us, en at 100 us).
+    por = 1'b1;
+    en_slow = 1'b0;
     #10;
     en = 1'b0;
     rst_n = 1'b0;
     #1 armed = 1;
     expect_out(1'b1, 1'b1, 1'b0, "power-on, en and rst_n low, no clock edge");
+    #10000 por = 1'b0;
     clk_on = 1;
-    #20000 rst_n = 1'b1;
+    #10000 rst_n = 1'b1;
     repeat (3) @(posedge clk);
     #1 expect_out(1'b1, 1'b1, 1'b0, "power-on, en low, rst_n released");
     mid_low();
@@ -298,6 +361,9 @@ module aegna_seqtb;
     mid_low();
     rst_n = 1'b1;
     wake(0, "rst_n released after HOLD");
+
+    // SLOW START
+    slow_start();
 
     $display("%0d wakes, worst outputs at ready off READY: %.3f mV dm, %.3f mV cm",
              n_settled, dm_worst * 1e3, cm_worst * 1e3);

@@ -327,7 +327,13 @@ def poweron_case(folder, rises=((1.5e-3, 3e-3, 1e-3),), tramp=1e-3, vfinal=1.1, 
         cols += [t, v]
     np.savetxt(os.path.join(folder, "poweron_wave.txt"), np.column_stack(cols))
     with open(os.path.join(folder, "poweron_scalars.txt"), "w") as f:
-        f.write("vdd %g\nfin_dm 1e-3\nfin_cm 0.5\ntramp %g\n" % (vfinal, tramp))
+        f.write("vdd %g\ntramp %g\n" % (vfinal, tramp))
+    # READY points from the corner's supply down: dm 1 mV throughout, cm 0.5 V at the
+    # corner's supply and 0.5 V/V under it
+    with open(os.path.join(folder, "poweron_ref.txt"), "w") as f:
+        for k in range(int(round((vfinal - 0.85) / 0.05)) + 1):
+            v = vfinal - 0.05 * k
+            f.write("%g 1e-3 %g\n" % (v, 0.5 - 0.5 * (vfinal - v)))
     copy_case("run_solved.txt", folder, "run.log")
 
 
@@ -354,7 +360,7 @@ class PowerOn(unittest.TestCase):
 
     def test_ready_high_from_power_up_counts(self):
         # ready follows the supply from 0 V: a rise where the supply reaches VDD_LOGIC,
-        # with the outputs still at their values before the channel started
+        # with the outputs still at vss, against the READY point at that supply
         poweron_case(self.d, rises=(), ready_at_start=True)
         d = np.loadtxt(os.path.join(self.d, "poweron_wave.txt"))
         t = d[:, 0]
@@ -364,7 +370,7 @@ class PowerOn(unittest.TestCase):
         rc, fig = run_bench(self.d, "poweron")
         self.assertEqual(fig["rises"], 1)
         self.assertAlmostEqual(fig["ready_ms"], m.VDD_LOGIC / 1.1, delta=0.002)
-        self.assertAlmostEqual(fig["err_mv"], 500.0, delta=0.01)
+        self.assertAlmostEqual(fig["err_mv"], 1e3 * (0.5 - 0.5 * (1.1 - m.VDD_LOGIC)), delta=0.01)
 
     def test_falling_ready_is_no_rise(self):
         poweron_case(self.d, rises=(), ready_at_start=True)
@@ -382,12 +388,37 @@ class PowerOn(unittest.TestCase):
         self.assertEqual(fig["rises"], 0)
         self.assertNotIn("err_mv", fig)
 
+    def test_rise_on_a_ramp_against_the_supply_of_that_moment(self):
+        # a 10 ms ramp: ready rises at 9 ms (0.99 V), the outputs 2 mV under the READY
+        # point at 0.99 V (0.445 V in common mode), so 57 mV under the corner's
+        poweron_case(self.d, rises=((9e-3, 0, 0),), tramp=10e-3, tstop=12e-3)
+        d = np.loadtxt(os.path.join(self.d, "poweron_wave.txt"))
+        near = np.abs(d[:, 0] - 9e-3) < 20e-6
+        for col in (5, 7):
+            d[near, col] -= 0.5 - 0.445 + 2e-3
+        np.savetxt(os.path.join(self.d, "poweron_wave.txt"), d)
+        rc, fig = run_bench(self.d, "poweron")
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig["ready_ms"], 9.0, delta=0.001)
+        self.assertAlmostEqual(fig["err_mv"], 2.0, delta=0.05)   # the rise falls half a sample early
+
     def test_cut_short_or_garbled_fails(self):
         poweron_case(self.d, tstop=0.8e-3)
         self.assertEqual(run_bench(self.d, "poweron")[0], 1)
         poweron_case(self.d)
         with open(os.path.join(self.d, "poweron_scalars.txt"), "w") as f:
-            f.write("vdd 1.1\nfin_dm 1e-3\ntramp 1e-3\n")              # fin_cm missing
+            f.write("vdd 1.1\n")                                     # tramp missing
+        self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+        poweron_case(self.d)
+        os.remove(os.path.join(self.d, "poweron_ref.txt"))
+        self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+        poweron_case(self.d)
+        with open(os.path.join(self.d, "poweron_ref.txt"), "w") as f:
+            f.write("1.0 1e-3 0.45\n0.95 1e-3 0.425\n")                # no 1.1 V point
+        self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+        poweron_case(self.d, rises=((0.9e-3, 0, 0),))                   # rise at 0.99 V
+        with open(os.path.join(self.d, "poweron_ref.txt"), "w") as f:
+            f.write("1.1 1e-3 0.5\n1.05 1e-3 0.475\n")                # no point under 1.05 V
         self.assertEqual(run_bench(self.d, "poweron")[0], 1)
         poweron_case(self.d)
         d = np.loadtxt(os.path.join(self.d, "poweron_wave.txt"))
@@ -395,6 +426,83 @@ class PowerOn(unittest.TestCase):
         self.assertEqual(run_bench(self.d, "poweron")[0], 1)
         os.remove(os.path.join(self.d, "poweron_wave.txt"))
         self.assertEqual(run_bench(self.d, "poweron")[0], 1)
+
+
+def por_case(folder, release=0.6, assert_at=0.45, vtop=1.0, tstop=111e-3, idd=80e-12):
+    """Synthetic por data: vdd rises to vtop in 10 ms, holds 1 ms, falls to 0.1 V by 111 ms;
+    por follows vdd below release on the way up and below assert_at on the way down."""
+    t = np.linspace(0, tstop, int(tstop / 10e-6) + 1)
+    vdd = np.interp(t, [0, 10e-3, 11e-3, 111e-3], [0, vtop, vtop, 0.1])
+    rising = t <= 10.5e-3
+    low = np.where(rising, vdd < release, vdd < assert_at)
+    por = np.where(low, vdd, 0.0)
+    ivdd = np.where((t > 10e-3) & (t < 11e-3), -idd, -2 * idd)
+    np.savetxt(os.path.join(folder, "por_wave.txt"), np.column_stack([t, vdd, t, por, t, ivdd]))
+    copy_case("run_solved.txt", folder, "run.log")
+
+
+class Por(unittest.TestCase):
+    def setUp(self):
+        self.d = tempfile.mkdtemp()
+
+    def test_known_answers(self):
+        por_case(self.d)
+        rc, fig = run_bench(self.d, "por")
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig["release_v"], 0.6, delta=0.002)
+        self.assertAlmostEqual(fig["assert_v"], 0.45, delta=0.002)
+        self.assertAlmostEqual(fig["i_na"], 0.08, delta=1e-4)
+
+    def test_levels_not_swapped(self):
+        por_case(self.d, release=0.45, assert_at=0.6)
+        fig = run_bench(self.d, "por")[1]
+        self.assertAlmostEqual(fig["release_v"], 0.45, delta=0.002)
+        self.assertAlmostEqual(fig["assert_v"], 0.6, delta=0.002)
+
+    def test_no_reassert_prints_no_level(self):
+        por_case(self.d, assert_at=0.0)
+        rc, fig = run_bench(self.d, "por")
+        self.assertEqual(rc, 0)
+        self.assertNotIn("assert_v", fig)
+
+    def test_never_released_or_cut_short_fails(self):
+        por_case(self.d, release=2.0)
+        self.assertEqual(run_bench(self.d, "por")[0], 1)
+        por_case(self.d, tstop=20e-3)
+        self.assertEqual(run_bench(self.d, "por")[0], 1)
+        por_case(self.d)
+        d = np.loadtxt(os.path.join(self.d, "por_wave.txt"))
+        np.savetxt(os.path.join(self.d, "por_wave.txt"), d[:, :4])
+        self.assertEqual(run_bench(self.d, "por")[0], 1)
+
+
+class Dead(unittest.TestCase):
+    def setUp(self):
+        self.d = tempfile.mkdtemp()
+
+    def case(self, level=0.2, start=0.0):
+        v = np.linspace(start, 0.5, 501)
+        dead = np.where(v < level, 1.0, 0.0)
+        np.savetxt(os.path.join(self.d, "dead_sweep.txt"), np.column_stack([v, dead, v, np.full_like(v, 1.0)]))
+        copy_case("run_solved.txt", self.d, "run.log")
+
+    def test_known_level(self):
+        self.case(0.2)
+        rc, fig = run_bench(self.d, "dead")
+        self.assertEqual(rc, 0)
+        self.assertAlmostEqual(fig["dead_level_v"], 0.2, delta=0.001)
+        self.case(0.12)
+        self.assertAlmostEqual(run_bench(self.d, "dead")[1]["dead_level_v"], 0.12, delta=0.001)
+
+    def test_low_at_vss_or_never_falling_fails(self):
+        self.case(0.0)
+        self.assertEqual(run_bench(self.d, "dead")[0], 1)
+        self.case(0.7)
+        self.assertEqual(run_bench(self.d, "dead")[0], 1)
+        self.case(0.2, start=0.1)
+        self.assertEqual(run_bench(self.d, "dead")[0], 1)
+        os.remove(os.path.join(self.d, "dead_sweep.txt"))
+        self.assertEqual(run_bench(self.d, "dead")[0], 1)
 
 
 OTAEQ_CASE = os.path.join(CASES, "otaeq")

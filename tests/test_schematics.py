@@ -7,7 +7,8 @@ import unittest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SCRIPTS = {
-    "xschem/schematics.py": ("aegna_ota.sch", "aegna_cmfb.sch", "aegna_bias.sch"),
+    "xschem/schematics.py": ("aegna_ota.sch", "aegna_cmfb.sch", "aegna_bias.sch", "aegna_por.sch",
+                              "aegna_startup.sch"),
     "xschem/aegna_input_sch.py": ("aegna_input.sch",),
 }
 

@@ -338,9 +338,75 @@ def bias():
     return s
 
 
+def por():
+    s = Sheet("aegna_por: supply-level power-on reset of one channel, independent of iref and clk.\n"
+              "por is high while vdd is under the release level (0.62 V at tt, 0.78 V at ss 0.9 V 0 C, 0.48 V at\n"
+              "ff 1.1 V 70 C on a 10 ms ramp) and sets the sequencer's OFF state; it falls once vdd is above it.",
+              ["por", "vdd", "vss"])
+
+    s.group("SENSE\n"
+            "Ml: zero-Vgs nfet_01v8_lvt, its leakage (pA) the stack's current. Md1/Md2: pfet_01v8_lvt diodes 0.42/20,\n"
+            "each well on its own source, so a sits two diode drops at that current under vdd. Both drops track the\n"
+            "lvt thresholds that set where the amplifier can start.")
+    s.fet("Md1", PF, "s", "s", "vdd", "vdd", 0.42, 20)
+    s.fet("Md2", PF, "a", "a", "s", "s", 0.42, 20)
+    s.fet("Ml", NF, "a", "vss", "vss", "vss", 4, 0.5)
+
+    s.group("COMPARATOR\n"
+            "Mu1..Mu8: copies of Md1, eight times the stack's current into k. Mc: nfet_01v8 0.42/8 on a, far weaker\n"
+            "than Ml at the same gate voltage, so k falls only once a stands a few hundred mV over vss, where Mc\n"
+            "carries the eight copies' current. Ck (about 30 fF) holds k at vdd while a fast ramp outruns the pA currents.")
+    for k in range(8):
+        s.fet("Mu%d" % (k + 1), PF, "k", "s", "vdd", "vdd", 0.42, 20)
+    s.fet("Mc", NS, "k", "a", "vss", "vss", 0.42, 8)
+    s.cap("Ck", "vdd", "k", 4, 4)
+
+    s.group("HYSTERESIS\n"
+            "Mh1..Mh3: three more Mc units, switched in by Mhs once released: the level on a falling supply is\n"
+            "nUT ln 4 (about 50 mV of a) lower. a follows a falling supply only through Ml's pA: on a 100 ms fall\n"
+            "por rises again at 0.44 V at tt, and at ss 0.9 V 0 C not at all.")
+    for k in range(3):
+        s.fet("Mh%d" % (k + 1), NS, "kh", "a", "vss", "vss", 0.42, 8)
+    s.fet("Mhs", NS, "k", "por_b", "kh", "vss", 0.42, 0.5)
+
+    s.group("OUTPUT\n"
+            "Mi1p/Mi1n: L = 1 um, less current while the slow k passes mid-supply. Mi2p/Mi2n: por.")
+    s.fet("Mi1p", PS, "por_b", "k", "vdd", "vdd", 0.42, 1)
+    s.fet("Mi1n", NS, "por_b", "k", "vss", "vss", 0.42, 1)
+    s.fet("Mi2p", PS, "por", "por_b", "vdd", "vdd", 0.42, 0.15)
+    s.fet("Mi2n", NS, "por", "por_b", "vss", "vss", 0.42, 0.15)
+    return s
+
+
+def startup():
+    s = Sheet("aegna_startup: start-up detector. dead is high while both outputs sit near vss (the larger one under\n"
+              "0.14 V at ff 1.1 V 70 C to 0.25 V at ss 0.9 V 0 C, bench dead), and in OFF. One output in a full-scale\n"
+              "trough leaves the other high and never fires it.",
+              ["outp", "outn", "vbcm", "pd_b", "dead", "vdd", "vss"])
+
+    s.group("SENSE\n"
+            "Ms1/Ms2: nfet_01v8_lvt 2/1 on the outputs, in parallel, so the higher output decides. Mb: pfet_01v8_lvt\n"
+            "0.42/8 on vbcm, a fraction of a nA, well over the sense pair's leakage with the outputs at vss at every\n"
+            "corner. Mz: k to vdd in OFF, where vbcm is off and the outputs are clamped.")
+    s.fet("Ms1", NF, "k", "outp", "vss", "vss", 2, 1)
+    s.fet("Ms2", NF, "k", "outn", "vss", "vss", 2, 1)
+    s.fet("Mb", PF, "k", "vbcm", "vdd", "vdd", 0.42, 8)
+    s.fet("Mz", PS, "k", "pd_b", "vdd", "vdd", 0.42, 0.15)
+
+    s.group("OUTPUT\n"
+            "Mi1p/Mi1n: L = 1 um, less current while the slow k passes mid-supply. Mi2p/Mi2n: dead, to the\n"
+            "sequencer's synchroniser.")
+    s.fet("Mi1p", PS, "alive", "k", "vdd", "vdd", 0.42, 1)
+    s.fet("Mi1n", NS, "alive", "k", "vss", "vss", 0.42, 1)
+    s.fet("Mi2p", PS, "dead", "alive", "vdd", "vdd", 0.42, 0.15)
+    s.fet("Mi2n", NS, "dead", "alive", "vss", "vss", 0.42, 0.15)
+    return s
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.path.dirname(os.path.abspath(__file__))
-    for name, fn in (("aegna_ota", ota), ("aegna_cmfb", cmfb), ("aegna_bias", bias)):
+    for name, fn in (("aegna_ota", ota), ("aegna_cmfb", cmfb), ("aegna_bias", bias), ("aegna_por", por),
+                     ("aegna_startup", startup)):
         with open(os.path.join(folder, "%s.sch" % name), "w") as f:
             f.write(fn().text())
     return 0

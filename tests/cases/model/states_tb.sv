@@ -1,4 +1,4 @@
-// states_tb: OFF, WAKING and READY of aegna_model, and its seeded noise.
+// states_tb: OFF, WAKING and READY of aegna_model, its start-up detector, and its seeded noise.
 
 `timescale 1ns / 1ps
 
@@ -7,12 +7,20 @@ module states_tb;
   localparam real PI = 3.14159265358979;
   localparam real DT = 1.0e-6;
 
-  logic       pd, rst_a, ready;
+  logic       pd, rst_a, ready, dead;
   real        inp, inn, outp, outn, zero, np_a, nn_a, np_b, nn_b, np_c, nn_c;
   logic [1:0] state, state_a, state_b, state_c;
   int         failures = 0;
 
   aegna_model #(.NOISE_SEED(0), .VCM_V(0.45), .T_SETTLE_S(0.2e-3)) dut (.*);
+
+  // Outputs at vss for 0.3 ms after pd falls, then the same settling.
+  logic dead_late;
+  real  outp_late, outn_late;
+  logic [1:0] state_late;
+  aegna_model #(.NOISE_SEED(0), .VCM_V(0.45), .T_START_S(0.3e-3), .T_SETTLE_S(0.2e-3))
+      late (.pd(pd), .rst_a(rst_a), .ready(ready), .inp(inp), .inn(inn), .outp(outp_late),
+            .outn(outn_late), .dead(dead_late), .state(state_late));
 
   // Noise: two of one seed, one of another; white only, 100 nV/rtHz, f_H 1 kHz. f_L at
   // 10 Hz lets the offset sampled at release die out before the noise is read.
@@ -51,15 +59,22 @@ module states_tb;
     #(100.5e3);
     check(state == 2'd0, "OFF while pd is high");
     check(outp == 0.0 && outn == 0.0, "outputs at 0 V in OFF");
+    check(dead === 1'b1 && dead_late === 1'b1, "dead in OFF");
 
     // WAKING, reset closed
     pd = 1'b0;
     #(10.0e3);
     check(state == 2'd1, "WAKING after pd falls");
     check(outp < 0.1 && outn < 0.1, "outputs still rising 10 us after pd falls");
+    check(dead === 1'b1, "dead while the outputs are under V_DEAD_V");
     #(190.0e3);
     check(state == 2'd1, "WAKING until ready");
     check(((outp + outn) / 2 - 0.45) ** 2 < (0.01 * 0.45) ** 2, "common mode within 1 % of VCM_V at T_SETTLE_S");
+    check(dead === 1'b0, "not dead once the outputs are up");
+    check(outp_late == 0.0 && outn_late == 0.0 && dead_late === 1'b1, "late outputs at vss before T_START_S");
+    #(300.0e3);
+    check(((outp_late + outn_late) / 2 - 0.45) ** 2 < (0.01 * 0.45) ** 2 && dead_late === 1'b0,
+          "late common mode within 1 % of VCM_V at T_START_S + T_SETTLE_S");
     peak = 0.0;
     repeat (10000) begin
       #(1.0e3);

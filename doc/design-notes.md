@@ -491,6 +491,96 @@ are the bench's own deck from `signoff sim`, edited in a scratch folder and reru
     No row reads it, and its cause (the pseudo-resistor's drive, whose mid node is
     carried onto the gate by CG, is the first suspect) has not been analysed.
 
+## Power-on (aegna_por, aegna_startup, aegna_seq)
+
+The channel used to trust that its analog had started: the CMFB's start-up aid is a
+one-shot armed by pd, and the sequencer counted clock edges. A power-on with en high
+never raised pd with the supply up. The power-on bench (benches/poweron.sp) powers the
+whole channel from 0 V: vdd ramps in 1 ms, en, clk and rst_n come from kit inverters on
+the ramping supply, iref is a 25 nA sink with 1 GOhm and 5 pF whose current falls to
+zero under about 50 mV, and each electrode is 10 kOhm to 0 V.
+
+53. **ready over outputs at vss after a slow power-on.** Symptom: `signoff sim poweron
+    --corner tt,ss_cold,ff_hot --at rst_hold=0,1` on the circuit of commit e24475f read
+    18.8, 4.74 and 529.2 mV with rst_n high and 0.06, 0.15 and 38.1 mV with rst_n held
+    low to 100 us after the ramp (row poweron_settled, 10 mV). A scratch copy of the deck
+    at ff_hot on the schematic, with the CMFB's nodes written out, showed the cause. pd
+    never rose with the supply up, and the one-shot's w had charged by 0.3 ms, at 0.33 V of
+    supply. h, clamped at vss until then, left Nq taking nothing of Mfx, so cmc sat at
+    0.22 V and the OTA's actuators pulled the outputs down; u, whose reference branch
+    carried Mfx, never fired the aid. The outputs sat at vss from 0.5 to 1.5 ms, until h
+    had slewed on Ch (about 0.08 V/ms) to where Nq takes Mfx, and ready rose at 1.05 ms
+    on the count alone. With rst_n held low the same recovery came at 1.6 ms with an
+    overshoot to 0.9 V, and ready rose 38 mV off.
+54. **Lowest supply of a wake.** The wake deck (wake_self, no mismatch, `signoff sim
+    benches/mismatch.toml wake --samples 0 --at vdd=...`) on the same circuit: the outputs
+    leave vss and settle at 0.6 V but stay there at 0.5 V at ff_hot, at 0.7 V but not
+    0.6 V at tt, at 0.8 V but not 0.7 V at ss_cold. A power-on reset that releases the
+    wake under these levels on a slow ramp spends the one-shot again.
+55. **Power-on reset, first cuts.** Scratch decks of the detector alone on a 10 ms ramp
+    to 1.1 V at tt, ss 0 C, ff 70 C, sf 0 C, fs 70 C, fs 0 C, ss 70 C and ff 0 C, a zero-Vgs
+    leak under a diode stack and a comparator against copies of the stack's current:
+    - lvt diodes over an nfet_01v8 leak: the lvt diodes leak as much as the nfet, so
+      they dropped 50 mV at 70 C; release at 0.25 to 0.29 V at every hot point.
+    - pfet_01v8 diodes: release at 0.28 V at ff 70 C, and none up to 1.1 V at sf 0 C.
+    - one pfet_01v8_hvt diode: 0.25 to 0.80 V.
+    Fix (the committed sizes): two lvt diodes 0.42/20 over an nfet_01v8_lvt leak 4/0.5,
+    read by a standard nfet 0.42/8 against eight copies of the top diode. The lvt leak
+    follows the diodes' own current with temperature, so the release tracks the lvt
+    thresholds that decide where the amplifier starts: 0.60, 0.75, 0.48, 0.76, 0.42,
+    0.53, 0.81, 0.53 V at the same eight points (scratch). `signoff sim por --corner
+    tt,ss_cold,ff_hot`: release 0.623, 0.777, 0.480 V; current 0.077, 0.002, 1.41 nA.
+    At the crossings (`signoff sim benches/crossings.toml por`): release 0.783 (sf 0.9 V
+    0 C), 0.492 (fs 0.9 V 70 C), 0.477 (ff 0.9 V 70 C), 0.762 (ss 0.9 V 0 C, low
+    passives) and 0.482 V (ff 1.1 V 70 C, high passives); the current reaches 1.98 nA
+    at fs 0.9 V 70 C. Node a follows a falling supply only through the leak: on a
+    100 ms fall to 0.1 V, por rises again at 0.44 V at tt and 0.38 V at ff_hot, and at
+    ss_cold not at all. A slow brown-out at cold is not caught by the power-on reset.
+56. **Start-up detector.** A first cut pulled k up with a zero-Vgs lvt leak: its level
+    ran from 0.05 to 0.44 V over the corners (fs 0.9 V 70 C above the output common mode
+    there), and at the cold corners the pull-up was too weak to set one (scratch DC
+    sweeps). Fix: a pull-up from vbcm (pfet_01v8_lvt 0.42/8) against two nfet_01v8_lvt
+    2/1 on the outputs in parallel. The dead bench sweeps both outputs together on the
+    bias block: `signoff sim dead --corner tt,ss_cold,ff_hot` reads dead's level at
+    0.195, 0.246 and 0.143 V, and at the crossings 0.189 (sf 0.9 V 0 C), 0.214 (fs 0.9 V
+    70 C), 0.141 (ff 0.9 V 70 C), 0.246 (ss 0.9 V 0 C, low passives) and 0.143 V (ff
+    1.1 V 70 C, high passives). One output in a full-scale trough does not fire it
+    while the other is high.
+57. **Stall, not retry.** The first cut of the sequencer set OFF for one clock after 16
+    clocks stalled on dead, to arm the one-shot again. It was dropped before any
+    transistor run: every retry clamps iref to vss, so with a slow reference pin each
+    attempt starts from the same state and the channel could retry for ever, where the
+    slow path (h on Ch) pulls a channel at vss up within a few ms. dead only holds the
+    count, as the plan has it.
+58. **Fix.** aegna_por sets the sequencer's OFF flop and clears its en synchroniser while
+    the supply is under its release level, so the flops leave their power-up states and
+    the wake starts from OFF with the supply up: the one-shot, the start-up hold and
+    SETTLE run as after an en rise. aegna_startup's dead holds the count on WAKE's last
+    code while both outputs sit near vss, restarts it after the release and takes ready
+    low at once. The normal wake is untouched: wake_ms 0.846 at ss_cold with wake_err_mv
+    3.49 mV (`signoff sim benches/mismatch.toml wake --corner ss_cold --samples 0`), and
+    seq_smoke counts 28 and 18 edges at the three corners.
+    `signoff sim poweron --corner tt,ss_cold,ff_hot --at rst_hold=0,1`: 0.10, 3.61 and
+    0.24 mV with rst_n high, 0.01, 3.61 and 0.25 mV with rst_n held low; ready at 1.60,
+    1.97 and 1.39 ms with rst_n high.
+59. **ready under the supply's range.** During a 10 us ramp at ss_cold the kit cells do
+    not switch yet: ready sat at about 60 % of the supply up to 0.65 V (7.5 us) and fell
+    to 0 V at 0.73 V, before the supply reached its range. The first cut of the bench
+    judged ready from 0.45 V and read 403 mV at that point. The bench now judges ready
+    from the supply's lowest specified level, 0.9 V (less 1 %), where every run holds it
+    low until the count: 3.65 mV at ss_cold with the 10 us ramp.
+60. **Ramps of 10 us and 10 ms.** Outside CI, the same deck with `--at tramp=10u --at
+    tstop=1.6m` and `--at tramp=10m --at tstop=12m` (rst_n high): with the 10 us ramp
+    0.13, 3.65 and 0.28 mV at tt, ss_cold and ff_hot, ready at 0.87, 1.05 and 0.84 ms. On
+    the 10 ms ramp the power-on reset releases at 0.62 V (tt) and 0.78 V (ss_cold), and
+    ready rises below the supply's range, before the ramp ends; the outputs follow the supply (0.5 V/V in common
+    mode at tt, 0.8 V/V at ss_cold), so at 0.891 V they stand 56.9 mV (tt) and 11.7 mV
+    (ss_cold) from the READY point of the corner's final supply. Against the READY point
+    at the supply of that moment (the deck's refs, READY points 50 mV apart), 2.65 mV at
+    tt and 4.26 mV at ss_cold. ff_hot was not measured on this ramp: the reference's
+    operating point at 1.0 V and under at ff 70 C falls back to the transient one, as in
+    item 42.
+
 ## Crossings (make crossings)
 
 `make crossings` on the sources of commit d1caba6 (the extracted core in the channel),
@@ -570,10 +660,11 @@ on the sources of commit c6f2d61).
 In no run was ready high while pd or rst_a was (the closest, 0.013 V, at 1 and 10 us).
 Pulses that end on a clock edge and the other corners were not run.
 
-Found by the reset test (tb/aegna_seqreset.sv), and left as designed: with en high from
-power-on, as in the startup bench, pd and pd_b are unknown in the RTL and in the
-synthesised netlist until the en synchroniser's second clock edge, because rst_n never
-touches the OFF flop; ready and rst_a are known throughout. The reset test checks that
-case from the third edge. The self-checking bench runs the RTL at zero delay, so it
-cannot tell whether ready's direct gating by en and rst_n is there; the transistor runs
-above are what show it.
+Found by the reset test (tb/aegna_seqreset.sv): with en high from power-on and the power-on
+reset already released, pd and pd_b are unknown in the RTL and in the synthesised
+netlist until the en synchroniser's second clock edge, because rst_n never touches the
+OFF flop; ready and rst_a are known throughout. The reset test checks that case from the
+third edge. In the channel the power-on reset sets the OFF flop while the supply is low,
+and the reset test's power-on cases, with por, know every output from the start. The
+self-checking bench runs the RTL at zero delay, so it cannot tell whether ready's direct
+gating by en and rst_n is there; the transistor runs above are what show it.
