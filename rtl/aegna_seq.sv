@@ -106,10 +106,10 @@ module aegna_seq #(
   // rst_n, and their clearing is what sets the OFF flop and rst_q; set again
   // only on a clock edge, they keep ready low until pd_b and rdy_q have
   // followed. ready rises only with rdy_q on a clock edge, the other inputs
-  // already high. At ss 0.9 V 0 C (make r9) an en low pulse of 40 ns only
-  // dips ready, 50 to 77 ns clear en1_q and hold ready low to the next edge,
-  // and from 78 ns the OFF flop sets and the wake restarts; in none of these
-  // is ready high while pd or rst_a is. dead1_q takes ready low a gate after
+  // already high. At ss 0.9 V 0 C (make r9) an en low pulse of 40 or 50 ns
+  // only dips ready, 60 to 79 ns clear en1_q and hold ready low to the next
+  // edge, and from 80 ns the OFF flop sets and the wake restarts; in none of
+  // these is ready high while pd or rst_a is. dead1_q takes ready low a gate after
   // dead rises, and dead2_q keeps it low until the restart has cleared rdy_q.
   assign pd      = off_q;
   assign pd_b    = ~off_q;

@@ -580,6 +580,9 @@ zero under about 50 mV, and each electrode is 10 kOhm to 0 V.
     tt and 4.26 mV at ss_cold. ff_hot was not measured on this ramp: the reference's
     operating point at 1.0 V and under at ff 70 C falls back to the transient one, as in
     item 42.
+61. **The solver's step.** The 10 us ramp at ss_cold again with a ten times finer
+    largest step (`--at tmax=0.05u`): ready at 1.053 ms against 1.05297 ms, 3.69 mV
+    against 3.65 mV, the same clock edge.
 
 ## Crossings (make crossings)
 
@@ -644,20 +647,21 @@ Every sample settles within the 10 mV of the wake row (worst 2.03 mV, sample 4);
 
 The r9 bench puts one en low pulse on the sequencer's transistors at ss_cold (ss, 0.9 V,
 0 C), a quarter period after a clock edge, in READY (edge 31) or mid-WAKE (edge 12).
-`make r9 JOBS=6` on commit fa52fc5: 30 runs, 0 failed, the table of every run written
-by `scripts/r9_pulses.py` into build/r9 (the same figures as a first pass in six batches
-on the sources of commit c6f2d61).
+`make r9 JOBS=1` on commit a1b6df4, with the power-on reset and the start-up detector's
+inputs held low: 30 runs, 0 failed, the table of every run written by
+`scripts/r9_pulses.py` into build/r9. The netlist before them (commit fa52fc5) switched
+a few ns earlier: 40 ns dipped ready, 50 to 77 ns cleared en1_q, 78 ns restarted.
 
 | state at the pulse | en low, ns | what follows |
 |---|---|---|
-| READY | 10 to 30 | nothing moves (ready stays at 0.900 V) |
-| READY | 40 | ready dips for 42 ns and is back before the next edge |
-| READY | 50 to 77 | en1_q clears, ready low 22.9 us, high again on the first edge after en returns; no restart |
-| READY | 78 to 10 000 | pd high 53 us, rst_a high 541 us, ready back on edge 28: a clean restart |
+| READY | 10 to 30 | nothing moves (ready dips to 0.72 V at 30 ns) |
+| READY | 40, 50 | ready dips for 72 and 89 ns and is back before the next edge |
+| READY | 60 to 79 | en1_q clears, ready low 23 us, high again on the first edge after en returns; no restart |
+| READY | 80 to 10 000 | pd high 53 us, rst_a high 541 us, ready back on edge 28: a clean restart |
 | WAKE | 10, 60, 78 | the wake goes on as if no pulse came |
 | WAKE | 90 to 10 000 | a clean restart, ready on edge 28 |
 
-In no run was ready high while pd or rst_a was (the closest, 0.013 V, at 1 and 10 us).
+In no run was ready high while pd or rst_a was (the closest, 0.002 V, at 1 and 10 us).
 Pulses that end on a clock edge and the other corners were not run.
 
 Found by the reset test (tb/aegna_seqreset.sv): with en high from power-on and the power-on
