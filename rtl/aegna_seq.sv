@@ -40,10 +40,10 @@ module aegna_seq #(
   // START-UP DETECTOR
   // While both outputs still sit at vss the count holds on the last code of
   // WAKE, with the input reset closed; dead after the release restarts the
-  // count from zero. A normal wake leaves vss within a few clocks, long
-  // before the stall code, so ready still rises on edge N_R + N_S + 2. The
-  // detector never sets OFF: OFF clamps the outputs to vss, which would hold
-  // dead high for good.
+  // count from zero. A normal wake leaves vss before the stall code (at
+  // ss 0.9 V 0 C about the 11th edge after en, six before it), so ready still
+  // rises on edge N_R + N_S + 2. The detector never sets OFF: OFF clamps the
+  // outputs to vss, which would hold dead high for good.
   wire stall   = dead2_q & (cnt_q == CW'(N_R - 1));
   wire restart = dead2_q & (cnt_q >= CW'(N_R)) & ~bad;
 

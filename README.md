@@ -35,7 +35,10 @@ benches at each corner and runs with the sequencer's RTL. The datasheet
  inn -Rs-[R1]-|Cin|-+- gn -+                               +- outn -+- 2 pF
                     +-|Cf || Mps || Srst|------------(outn)
  iref --> aegna_bias -- vbp vbpc vbnc vbcm vcm vbn --> core, inputs
- clk en rst_n --> aegna_seq -- pd pd_b --> bias, core, inputs; rst_a rst_a_b --> Srst; ready
+ outp, outn --> aegna_startup -- dead --+
+ vdd --> aegna_por -- por --------------+
+ clk en rst_n --------------------------+--> aegna_seq -- pd pd_b --> bias, core, inputs;
+                                             rst_a rst_a_b --> Srst; ready
 ```
 
 Cin = 125 unit capacitors and Cf = 1 unit of cap_mim_m3_1; R1 (150 kOhm,
@@ -44,21 +47,23 @@ is a PMOS pseudo-resistor whose gate is set by a current-biased replica referred
 vcm, with its mid node's signal carried onto the gate by a capacitor. Srst is a
 T-switch whose middle node is held at vcm while open.
 
+The sequencer counts clock edges, and two small analog blocks keep that count honest.
+aegna_por, a supply-level power-on reset, holds the sequencer in OFF while vdd is low,
+so a power-on with en high wakes like an en rise once the supply is up. aegna_startup
+senses both outputs and holds the count before the reset opens while both still sit
+at vss, so ready never rises over a channel that has not started.
+
 ## Results
 
-The channel's figures come from `signoff sim signoff/aegna.toml BENCH --corner
-tt,ss_cold,ff_hot` (cmrr: `--corner tt --samples 30`), one bench at a time, and the
-core's from `signoff run signoff/aegna_core.toml`, all on the sources of commit d1caba6,
-2026-12-25; the model's, the sequencer benches' and the flow's from `signoff sim` on
-commit fdd9d58 (model, seqtb, seqreset) and c6f2d61 (flow). The full run of `bash .ci/run`
-on a clean clone of commit 1d8f81b (the same circuit, benches and seeds) read every row
-of this table again with the same values.
+The figures come from `make signoff` (`signoff run` on signoff/aegna.toml and
+signoff/aegna_core.toml, as CI runs them) on commit 97a2b03, 2026-12-26, where both the
+channel (aegna) and the drawn core alone (aegna_core) end SIGNOFF PASS and
+signoff/pending is empty. Only SIGNOFF PASS is signed off.
 Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C).
 "extracted" means the core's extracted netlist from its Magic layout, with the bias,
-input networks and sequencer from their schematics (junction areas and estimated
-wire loads); "schematic" means every block from its schematic. Only SIGNOFF PASS is
-signed off: in that full run the channel (aegna) and the drawn core alone
-(aegna_core) both end SIGNOFF PASS, and signoff/pending is empty.
+input networks, start-up detector, power-on reset and sequencer from their schematics
+(junction areas and estimated wire loads); "schematic" means every block from its
+schematic.
 
 | row (limit) | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|
@@ -66,29 +71,31 @@ signed off: in that full run the channel (aegna) and the drawn core alone
 | f_high, Hz (>= 2000) | 2817 | 2288 | 3354 | extracted | met |
 | noise, uVrms 1 Hz to 1 kHz (<= 12) | 7.90 | 7.65 | 8.56 | extracted | met |
 | cmrr at 50 Hz, dB (>= 50, worst of 30 samples at tt) | 63.7 | | | extracted | met |
-| power, nW (<= 650, tt) | 592.6 | | | extracted | met |
-| power-down current, nA (<= 20, tt) | 0.44 | | | extracted | met |
+| power, nW (<= 650, tt) | 593.4 | | | extracted | met |
+| power-down current, nA (<= 20, tt) | 0.47 | | | extracted | met |
 | wake, ms (<= 1) | 0.846 | 0.846 | 0.846 | extracted | met |
-| wake_settled, mV (<= 10) | 0.05 | 4.11 | 0.49 | extracted | met |
+| wake_settled, mV (<= 10) | 0.05 | 3.91 | 0.49 | extracted | met |
 | function_tt, dB (39.5 to 40.5) | 39.996 | | | extracted | met |
-| function, dB (39.5 to 40.5) | 39.996 | 39.971 | 40.029 | extracted | met |
+| function, dB (39.5 to 40.5) | 39.996 | 39.970 | 40.029 | extracted | met |
 | dm_stability, deg (>= 45) | 98.0 | 97.9 | 97.2 | extracted | met |
-| cm_stability, deg (>= 45) | 75.3 | 79.0 | 66.1 | extracted | met |
+| cm_stability, deg (>= 45) | 75.3 | 78.9 | 66.0 | extracted | met |
 | reset_stability, deg (>= 45) | 57.7 | 66.5 | 48.9 | extracted | met |
-| startup, mV (<= 10) | 0.04 | 1.78 | 0.36 | extracted | met |
+| startup, mV (<= 10; 100 us ramp, en high, rst_n released at 0.2 ms) | 0.05 | 4.35 | 0.34 | extracted | met |
 | gm_ratio (6.3 to 7.7, tt) | 6.464 | | | schematic | met |
 | ff_zero (0.75 to 1.33, tt) | 0.840 | | | schematic | met |
-| model_fh, % (<= 10) | 1.86 | 1.94 | 2.56 | model against extracted | met |
+| model_fh, % (<= 10) | 1.86 | 1.94 | 2.57 | model against extracted | met |
 | seq_bench, failures (0) | 0 | | | RTL with the model | met |
 | seq_reset, failures (0) | 0 | | | RTL and synthesised netlist | met |
 | flow_route, violations (0) | 0 | | | stock OpenROAD flow | met |
-| flow_setup, ns (>= 0; ss_n40C_1v28 and ff_n40C_1v95, 5 % derate) | 3039.6 | | | stock OpenROAD flow | met |
-| flow_hold, ns (>= 0; same corners) | 0.151 | | | stock OpenROAD flow | met |
+| flow_setup, ns (>= 0; ss_n40C_1v28 and ff_n40C_1v95, 5 % derate) | 3038.5 | | | stock OpenROAD flow | met |
+| flow_hold, ns (>= 0; same corners) | 0.138 | | | stock OpenROAD flow | met |
 | noise_stretch, uVrms (<= 6, tt; stretch) | 7.90 | | | extracted | missed (stretch) |
 | f_low, Hz (<= 0.5; stretch) | 0.094 | 0.080 | 0.216 | extracted | met |
 | pseudo_shift, mV (<= 10; project's own) | 1.18 | 1.20 | 2.22 | schematic | met |
 | switch_shift, mV (<= 10; project's own) | 3.5e-6 | 2.5e-6 | 0.0016 | schematic | met |
-| thd, % (<= 1; project's own) | 0.046 | 0.162 | 0.160 | extracted | met |
+| thd, % (<= 1; project's own) | 0.047 | 0.168 | 0.160 | extracted | met |
+| poweron_settled, mV (<= 10; project's own; 1 ms ramp, en high, rst_n high / held low) | 0.10 / 0.01 | 3.61 / 3.61 | 0.24 / 0.25 | extracted | met |
+| por_release, V (<= 0.85; project's own; 10 ms ramp) | 0.623 | 0.777 | 0.480 | schematic | met |
 | core_a0, dB (>= 80; project's own, core alone) | 97.7 | 96.0 | 93.3 | extracted | met |
 
 The drawn core is clean in Magic's and KLayout's DRC and matches its schematic in LVS
@@ -96,14 +103,15 @@ The drawn core is clean in Magic's and KLayout's DRC and matches its schematic i
 2679 fF of extracted wiring. The planted faults are caught in the full run: the CMFB's
 sense polarity swapped in schematic and layout alike (gain reads -40.6 to -38.0 dB), the
 output wire loads entered as 25 pF for 25 fF (model_fh 12.0 to 14.0 %), ready decoded
-one count late (seq_bench, 26 failures) and a metal2 strap between gp and gn in the
+one count late (seq_bench, 27 failures) and a metal2 strap between gp and gn in the
 layout (LVS: gp and gn shorted).
 
-The technique at tt (otaeq, schematic): Gm1/gma1 = 6.46, Gmf/((1 + CL/Cc) Gm1) = 0.840,
-n = 8.34, Cc = 2.20 pF, CL = 2.63 pF, GBW = 334 kHz (abs(A) f at 3 kHz) against
-346 kHz from Gm1/Cc, second pole 188 kHz against the feedforward zero at 267 kHz,
-mirror poles fp3 = 512 kHz and fp4 = 407 kHz, open-loop gain 97.8 dB. Rz in series with
-each Cc adds a left-half-plane zero near 70 kHz for the reset-mode loops.
+The technique at tt (otaeq, schematic, the same run): Gm1/gma1 = 6.46,
+Gmf/((1 + CL/Cc) Gm1) = 0.840, n = 8.34, Cc = 2.20 pF, CL = 2.63 pF, GBW = 334 kHz
+(abs(A) f at 3 kHz) against 346 kHz from Gm1/Cc, second pole 188 kHz against the
+feedforward zero at 267 kHz, mirror poles fp3 = 512 kHz and fp4 = 407 kHz, open-loop
+gain 97.8 dB. Rz in series with each Cc adds a left-half-plane zero near 70 kHz for the
+reset-mode loops.
 
 ## Commands
 
@@ -130,9 +138,9 @@ doc/aegna_core_layout.png.
 Outside CI, two studies write a table of every figure of every run, failed runs with
 their reason, into build/ (their results are in the design notes):
 
-- the block benches (otaeq, pseudores, ac, stab, seq_smoke) at the process crossings
-  sf 0.9 V 0 C, fs 0.9 V 70 C, ff 0.9 V 70 C, ss 0.9 V 0 C with low passives and
-  ff 1.1 V 70 C with high passives, into build/crossings:
+- the block benches (otaeq, pseudores, ac, stab, seq_smoke, por, dead) at the process
+  crossings sf 0.9 V 0 C, fs 0.9 V 70 C, ff 0.9 V 70 C, ss 0.9 V 0 C with low passives
+  and ff 1.1 V 70 C with high passives, into build/crossings:
 
       make crossings
 
@@ -146,7 +154,7 @@ their reason, into build/ (their results are in the design notes):
 | folder | content |
 |---|---|
 | xschem/ | leaf schematics and symbols, typed out by schematics.py and aegna_input_sch.py |
-| netlist/ | hand-written SPICE above the leaves: aegna_afe (bias, core, inputs, wire loads), aegna (afe and sequencer) |
+| netlist/ | hand-written SPICE above the leaves: aegna_afe (bias, core, inputs, start-up detector, wire loads), aegna (afe, power-on reset and sequencer) |
 | layout/ | aegna_core.tcl, the Magic script that draws the core |
 | rtl/, tb/ | the sequencer in SystemVerilog; its en-glitch bench, the self-checking bench with the model (seqtb), the reset test (seqreset), the model's tone sweep |
 | model/ | aegna_model.sv, the channel's real-number model |

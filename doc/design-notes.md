@@ -559,7 +559,9 @@ zero under about 50 mV, and each electrode is 10 kOhm to 0 V.
     code while both outputs sit near vss, restarts it after the release and takes ready
     low at once. The normal wake is untouched: wake_ms 0.846 at ss_cold with wake_err_mv
     3.49 mV (`signoff sim benches/mismatch.toml wake --corner ss_cold --samples 0`), and
-    seq_smoke counts 28 and 18 edges at the three corners.
+    seq_smoke counts 28 and 18 edges at the three corners. The margin is the time the
+    outputs take to leave vss: in tran at ss_cold they pass dead's level on about the
+    11th edge after en, six before the stall code (`make signoff` on commit 97a2b03).
     `signoff sim poweron --corner tt,ss_cold,ff_hot --at rst_hold=0,1`: 0.10, 3.61 and
     0.24 mV with rst_n high, 0.01, 3.61 and 0.25 mV with rst_n held low; ready at 1.60,
     1.97 and 1.39 ms with rst_n high.
