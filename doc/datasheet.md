@@ -21,9 +21,9 @@ Cin/Cf.
 | port | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 0.9 to 1.1 V, 0 V | one supply for the analog and the sequencer |
-| inp, inn | input | up to +-5 mV differential | electrodes, capacitively coupled |
-| iref | input | 25 nA sunk to vss | reference current; clamped to vss with en low |
-| clk | input | 32.768 kHz, rail to rail | sequencer clock |
+| inp, inn | input | up to +-5 mV differential, from electrodes of up to 100 kOhm per side, as in the benches | electrodes, capacitively coupled |
+| iref | input | 25 nA sunk to vss, from a source of 1 GOhm or more with no more than 2 pF on the pin, as in the wake and recording benches | reference current, clamped to vss with en low and recharged from 25 nA at every wake; more capacitance on iref delays the bias, and the outputs can be unsettled when ready rises |
+| clk | input | 32.768 kHz, rail to rail, edges of 10 ns or faster from a logic gate, as in the benches | sequencer clock, taken by the flops without a buffer; slower edges can make the sequencer miscount at fast corners |
 | en | input | digital | 1 records, 0 powers down (acts without the clock) |
 | rst_n | input | digital, active low | sequencer reset, asynchronous |
 | outp, outn | output | vcm +- 250 mV, 2 pF each | differential output, inverting per side |
@@ -67,6 +67,13 @@ of the READY point at the supply of the moment (10 ms ramps at tt and ss_cold, d
 notes).
 
 ## Characteristics
+
+Every figure below holds for the sources of the benches given in the ports table, with
+electrodes of up to 100 kOhm per side. A higher electrode impedance lowers the gain and
+the upper -3 dB frequency, and can take them below the specification's limits. A
+resistive electrode adds to the 150 kOhm in series with Cin and lowers f_H and the
+reset-mode phase margin, and a capacitive one divides against Cin and lowers the gain.
+No bench runs an electrode above 100 kOhm.
 
 Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C).
 Sources: "extracted" is the channel with the core's extracted netlist and the other
