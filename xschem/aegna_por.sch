@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {aegna_por: supply-level power-on reset of one channel, independent of iref and clk.
-por is high while vdd is under the release level (0.62 V at tt, 0.78 V at ss 0.9 V 0 C, 0.48 V at
-ff 1.1 V 70 C on a 10 ms ramp) and sets the sequencer's OFF state; it falls once vdd is above it.} -900 -1400 0 0 0.3 0.3 {}
+por is high while vdd is under the release level (0.48 V at ff 1.1 V 70 C to 0.78 V at ss 0.9 V 0 C,
+bench por) and sets the sequencer's OFF state; it falls once vdd is above it.} -900 -1400 0 0 0.3 0.3 {}
 T {Typed out by xschem/schematics.py} -900 -1480 0 0 0.2 0.2 {}
 C {iopin.sym} -1200 -1000 0 0 {name=p1 lab=por}
 C {iopin.sym} -1200 -970 0 0 {name=p2 lab=vdd}
@@ -84,8 +84,8 @@ C {lab_pin.sym} 900 -430 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 900 -370 0 0 {name=l50 lab=k}
 T {HYSTERESIS
 Mh1..Mh3: three more Mc units, switched in by Mhs once released: the level on a falling supply is
-nUT ln 4 (about 50 mV of a) lower. a follows a falling supply only through Ml's pA: on a 100 ms fall
-por rises again at 0.44 V at tt, and at ss 0.9 V 0 C not at all.} -900 -160 0 0 0.15 0.15 {}
+nUT ln 4 (about 50 mV of a, estimated) lower. a follows a falling supply only through Ml's pA, so on a
+slow fall por rises again well under the release level, and at ss 0.9 V 0 C not at all.} -900 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=Mh1 L=8 W=0.42 nf=1 mult=1 ad="expr(int((@nf + 1)/2) * @W / @nf * 0.29)" as="expr(int((@nf + 2)/2) * @W / @nf * 0.29)" pd="expr(2*int((@nf + 1)/2) * (@W / @nf + 0.29))" ps="expr(2*int((@nf + 2)/2) * (@W / @nf + 0.29))" nrd="expr(0.29 / @W )" nrs="expr(0.29 / @W )" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 -130 0 0 {name=l51 lab=kh}
 C {lab_pin.sym} -920 -100 0 0 {name=l52 lab=a}

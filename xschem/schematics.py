@@ -340,8 +340,8 @@ def bias():
 
 def por():
     s = Sheet("aegna_por: supply-level power-on reset of one channel, independent of iref and clk.\n"
-              "por is high while vdd is under the release level (0.62 V at tt, 0.78 V at ss 0.9 V 0 C, 0.48 V at\n"
-              "ff 1.1 V 70 C on a 10 ms ramp) and sets the sequencer's OFF state; it falls once vdd is above it.",
+              "por is high while vdd is under the release level (0.48 V at ff 1.1 V 70 C to 0.78 V at ss 0.9 V 0 C,\n"
+              "bench por) and sets the sequencer's OFF state; it falls once vdd is above it.",
               ["por", "vdd", "vss"])
 
     s.group("SENSE\n"
@@ -363,8 +363,8 @@ def por():
 
     s.group("HYSTERESIS\n"
             "Mh1..Mh3: three more Mc units, switched in by Mhs once released: the level on a falling supply is\n"
-            "nUT ln 4 (about 50 mV of a) lower. a follows a falling supply only through Ml's pA: on a 100 ms fall\n"
-            "por rises again at 0.44 V at tt, and at ss 0.9 V 0 C not at all.")
+            "nUT ln 4 (about 50 mV of a, estimated) lower. a follows a falling supply only through Ml's pA, so on a\n"
+            "slow fall por rises again well under the release level, and at ss 0.9 V 0 C not at all.")
     for k in range(3):
         s.fet("Mh%d" % (k + 1), NS, "kh", "a", "vss", "vss", 0.42, 8)
     s.fet("Mhs", NS, "k", "por_b", "kh", "vss", 0.42, 0.5)
