@@ -342,21 +342,16 @@ def ready_points(path):
     return d[:, 0], d[:, 1], d[:, 2]
 
 
-def bench_poweron():
-    s = read_scalars("poweron_scalars.txt")
-    for k in ("vdd", "tramp"):
-        if k not in s:
-            raise MeasureError("poweron_scalars.txt lacks %s" % k)
-    ref_v, ref_dm, ref_cm = ready_points("poweron_ref.txt")
-    if abs(ref_v[-1] - s["vdd"]) > 1e-6:
-        raise MeasureError("poweron_ref.txt lacks the corner's supply")
-    t, (vdd, ready, outp, outn) = read_real("poweron_wave.txt", 4)
+def poweron_errors(s, ref_v, ref_dm, ref_cm, path):
+    """Power-on wave (vdd, ready, outp, outn) against the READY points: the rises of ready
+    and the worst deviation of the differential and common-mode outputs at them, each from
+    the READY point at the supply of that moment (None without a rise)."""
+    t, (vdd, ready, outp, outn) = read_real(path, 4)
     if t[-1] < s["tramp"]:
         raise MeasureError("the run stopped at %g s, before the ramp's end" % t[-1])
     rises = ready_rises(t, vdd, ready)
-    print("rises = %d" % len(rises))
     if not rises:
-        return
+        return rises, None
     dm, cm = outp - outn, (outp + outn) / 2
     err = 0.0
     for tr in rises:
@@ -366,8 +361,68 @@ def bench_poweron():
                                % (v, ref_v[0], ref_v[-1]))
         fin_dm, fin_cm = np.interp(v, ref_v, ref_dm), np.interp(v, ref_v, ref_cm)
         err = max(err, abs(float(np.interp(tr, t, dm)) - fin_dm), abs(float(np.interp(tr, t, cm)) - fin_cm))
-    print("ready_ms = %.5f" % (rises[0] * 1e3))
-    print("err_mv = %.4f" % (err * 1e3))
+    return rises, err
+
+
+def poweron_setup():
+    s = read_scalars("poweron_scalars.txt")
+    for k in ("vdd", "tramp"):
+        if k not in s:
+            raise MeasureError("poweron_scalars.txt lacks %s" % k)
+    ref_v, ref_dm, ref_cm = ready_points("poweron_ref.txt")
+    if abs(ref_v[-1] - s["vdd"]) > 1e-6:
+        raise MeasureError("poweron_ref.txt lacks the corner's supply")
+    return s, ref_v, ref_dm, ref_cm
+
+
+def bench_poweron():
+    s, ref_v, ref_dm, ref_cm = poweron_setup()
+    rises, err = poweron_errors(s, ref_v, ref_dm, ref_cm, "poweron_wave.txt")
+    print("rises = %d" % len(rises))
+    if rises:
+        print("ready_ms = %.5f" % (rises[0] * 1e3))
+        print("err_mv = %.4f" % (err * 1e3))
+
+
+# The wake row's limit: a sample whose own wake from en ends further from its READY point
+# than this is held to that wake instead (poweron_self).
+WAKE_LIMIT_MV = 10.0
+# The READY points of poweron_self are reached in time; over the last quarter of that run
+# the outputs must stay this close to their end values.
+SETTLED_V = 1e-4
+
+
+def bench_poweron_self():
+    """Power-on and wake from en of one mismatch sample (benches/poweron_self.sp)."""
+    s, ref_v, ref_dm, ref_cm = poweron_setup()
+    dv, ddm, dcm = ready_points("poweron_drift.txt")
+    if len(dv) != len(ref_v) or np.any(np.abs(dv - ref_v) > 1e-6):
+        raise MeasureError("poweron_drift.txt does not match the READY points' supplies")
+    worst = float(max(np.max(np.abs(ddm)), np.max(np.abs(dcm))))
+    if worst > SETTLED_V:
+        raise MeasureError("a READY point was %.3f mV off its end value over the last quarter "
+                           "of its run: not settled" % (worst * 1e3))
+    t, (vdd, en, ready, outp, outn) = read_real("wake_wave.txt", 5)
+    if np.any(np.abs(vdd - s["vdd"]) > 1e-3):
+        raise MeasureError("wake_wave.txt: the supply is not at the corner's level")
+    half = s["vdd"] / 2
+    ten = first_crossing(t, en, half, True, 0.0)
+    if ten is None:
+        raise MeasureError("wake_wave.txt: en never rises")
+    trd = first_crossing(t, ready, half, True, ten)
+    rises, err = poweron_errors(s, ref_v, ref_dm, ref_cm, "poweron_wave.txt")
+    print("rises = %d" % len(rises))
+    if rises:
+        print("ready_ms = %.5f" % (rises[0] * 1e3))
+        print("err_mv = %.4f" % (err * 1e3))
+    if trd is None:
+        return
+    werr = max(abs(float(np.interp(trd, t, outp - outn)) - ref_dm[-1]),
+               abs(float(np.interp(trd, t, (outp + outn) / 2)) - ref_cm[-1]))
+    print("wake_ms = %.5f" % ((trd - ten) * 1e3))
+    print("wake_err_mv = %.4f" % (werr * 1e3))
+    if rises:
+        print("err_less_wake_mv = %.4f" % (err * 1e3 - max(0.0, werr * 1e3 - WAKE_LIMIT_MV)))
 
 
 def bench_por():
@@ -536,7 +591,7 @@ def bench_log_only():
 
 BENCHES = {"core_ol": bench_core_ol, "otaeq": bench_otaeq, "noise": bench_noise, "ac": bench_ac, "stab": bench_stab,
            "cmrr": bench_cmrr, "tran": bench_tran, "wake": bench_wake, "startup": bench_startup,
-           "poweron": bench_poweron, "por": bench_por, "dead": bench_dead,
+           "poweron": bench_poweron, "poweron_self": bench_poweron_self, "por": bench_por, "dead": bench_dead,
            "pdown": bench_pdown, "pseudores": bench_log_only, "seq_smoke": bench_log_only}
 
 

@@ -428,6 +428,117 @@ class PowerOn(unittest.TestCase):
         self.assertEqual(run_bench(self.d, "poweron")[0], 1)
 
 
+def poweron_self_case(folder, rises=((1.5e-3, 3e-3, 1e-3),), wake_err=(4e-3, 0.0), vfinal=1.1,
+                      drift=0.0, ten=0.1e-3, trd=0.95e-3, tstop_w=1.5e-3):
+    """Synthetic poweron_self data: the power-on and READY points of poweron_case, the READY
+    points' drift over the last quarter of their runs (drift, V, on the corner's supply), and
+    a wake at the corner's supply with en rising at ten and ready at trd, the outputs off
+    their READY point (dm 1 mV, cm 0.5 V) by wake_err = (dm error, cm error) around the rise
+    of ready."""
+    poweron_case(folder, rises=rises, vfinal=vfinal)
+    ref = np.loadtxt(os.path.join(folder, "poweron_ref.txt"), ndmin=2)
+    with open(os.path.join(folder, "poweron_drift.txt"), "w") as f:
+        for v in ref[:, 0]:
+            f.write("%g %g 0\n" % (v, drift if abs(v - vfinal) < 1e-9 else 0.0))
+    t = np.linspace(0, tstop_w, int(tstop_w / 0.5e-6) + 1)
+    vdd = np.full_like(t, vfinal)
+    en = np.where(t >= ten, vfinal, 0.0)
+    ready = np.where(t >= trd, vfinal, 0.0)
+    dm = np.full_like(t, 1e-3)
+    cm = np.full_like(t, 0.5)
+    near = np.abs(t - trd) < 20e-6
+    dm[near] += wake_err[0]
+    cm[near] += wake_err[1]
+    cols = []
+    for v in (vdd, en, ready, cm + dm / 2, cm - dm / 2):
+        cols += [t, v]
+    np.savetxt(os.path.join(folder, "wake_wave.txt"), np.column_stack(cols))
+
+
+class PowerOnSelf(unittest.TestCase):
+    def setUp(self):
+        self.d = tempfile.mkdtemp()
+
+    def test_known_answer(self):
+        poweron_self_case(self.d)
+        rc, fig = run_bench(self.d, "poweron_self")
+        self.assertEqual(rc, 0)
+        self.assertEqual(fig["rises"], 1)
+        self.assertAlmostEqual(fig["ready_ms"], 1.5, delta=0.001)
+        self.assertAlmostEqual(fig["err_mv"], 3.0, delta=0.01)
+        self.assertAlmostEqual(fig["wake_ms"], 0.85, delta=0.001)
+        self.assertAlmostEqual(fig["wake_err_mv"], 4.0, delta=0.01)
+        self.assertAlmostEqual(fig["err_less_wake_mv"], 3.0, delta=0.01)   # wake under 10 mV
+
+    def test_wake_beyond_the_limit_in_both_orders(self):
+        # power-on 15 mV, its wake 12 mV: held to 10 mV plus nothing of the wake's 2 mV over
+        poweron_self_case(self.d, rises=((1.5e-3, 15e-3, 0),), wake_err=(12e-3, 0))
+        fig = run_bench(self.d, "poweron_self")[1]
+        self.assertAlmostEqual(fig["err_less_wake_mv"], 13.0, delta=0.01)
+        # power-on 12 mV, its wake 15 mV (in common mode, under READY): no worse, 7 mV
+        poweron_self_case(self.d, rises=((1.5e-3, 12e-3, 0),), wake_err=(0, -15e-3))
+        fig = run_bench(self.d, "poweron_self")[1]
+        self.assertAlmostEqual(fig["wake_err_mv"], 15.0, delta=0.01)
+        self.assertAlmostEqual(fig["err_less_wake_mv"], 7.0, delta=0.01)
+
+    def test_rise_on_the_ramp_against_the_supply_of_that_moment(self):
+        # ready at 0.9 ms on a 1 ms ramp to 1.1 V (0.99 V): the outputs 2 mV over the READY
+        # point of 0.99 V (cm 0.445 V), interpolated between the points of 1.0 and 0.95 V
+        poweron_self_case(self.d, rises=((0.9e-3, 0, 0),))
+        d = np.loadtxt(os.path.join(self.d, "poweron_wave.txt"))
+        near = np.abs(d[:, 0] - 0.9e-3) < 20e-6
+        for col in (5, 7):
+            d[near, col] -= 0.5 - 0.445 - 2e-3
+        np.savetxt(os.path.join(self.d, "poweron_wave.txt"), d)
+        fig = run_bench(self.d, "poweron_self")[1]
+        self.assertAlmostEqual(fig["ready_ms"], 0.9, delta=0.001)
+        # the rise falls half a sample early, 0.28 mV lower on the ramp
+        self.assertAlmostEqual(fig["err_mv"], 2.0, delta=0.2)
+
+    def test_no_power_on_rise_prints_no_row_figure(self):
+        poweron_self_case(self.d, rises=())
+        rc, fig = run_bench(self.d, "poweron_self")
+        self.assertEqual(rc, 0)
+        self.assertEqual(fig["rises"], 0)
+        self.assertNotIn("err_mv", fig)
+        self.assertNotIn("err_less_wake_mv", fig)
+        self.assertIn("wake_err_mv", fig)
+
+    def test_no_wake_rise_prints_no_row_figure(self):
+        poweron_self_case(self.d, trd=2e-3)
+        fig = run_bench(self.d, "poweron_self")[1]
+        self.assertIn("err_mv", fig)
+        self.assertNotIn("err_less_wake_mv", fig)
+
+    def test_unsettled_or_garbled_fails(self):
+        poweron_self_case(self.d, drift=0.2e-3)                  # READY point still moving
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        poweron_self_case(self.d, drift=-0.2e-3)
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        poweron_self_case(self.d, drift=0.05e-3)                 # settled enough
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 0)
+        poweron_self_case(self.d)
+        os.remove(os.path.join(self.d, "poweron_drift.txt"))
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        poweron_self_case(self.d)
+        with open(os.path.join(self.d, "poweron_drift.txt"), "w") as f:
+            f.write("1.1 0 0\n")                                    # one supply of several
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        poweron_self_case(self.d, vfinal=1.1)
+        d = np.loadtxt(os.path.join(self.d, "wake_wave.txt"))
+        d[:, 1] = 1.0                                                # wake not at 1.1 V
+        np.savetxt(os.path.join(self.d, "wake_wave.txt"), d)
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        poweron_self_case(self.d, ten=2e-3)                         # en never rises
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        poweron_self_case(self.d)
+        d = np.loadtxt(os.path.join(self.d, "wake_wave.txt"))
+        np.savetxt(os.path.join(self.d, "wake_wave.txt"), d[:, :8])        # four vectors
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        os.remove(os.path.join(self.d, "wake_wave.txt"))
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+
+
 def por_case(folder, release=0.6, assert_at=0.45, vtop=1.0, tstop=111e-3, idd=80e-12):
     """Synthetic por data: vdd rises to vtop in 10 ms, holds 1 ms, falls to 0.1 V by 111 ms;
     por follows vdd below release on the way up and below assert_at on the way down."""
