@@ -27,6 +27,8 @@ module aegna_seq #(
   logic          rdy_q;       // registered ready
   logic          dead1_q;     // dead, set asynchronously, released on an edge
   logic          dead2_q;     // dead, synchronised
+  logic          held_q;      // the count has waited on the stall code
+  logic          again_q;     // a second wake is due after a held count
 
   // Counter and output flops are cleared by the OFF flop, or by rst_n
   // through its synchroniser, so that both clears release on a clock edge
@@ -39,18 +41,28 @@ module aegna_seq #(
 
   // START-UP DETECTOR
   // While both outputs still sit at vss the count holds on the last code of
-  // WAKE, with the input reset closed; dead after the release restarts the
-  // count from zero. A normal wake leaves vss before the stall code (at
-  // ss 0.9 V 0 C about the 11th edge after en, six before it), so ready still
-  // rises on edge N_R + N_S + 2. The detector never sets OFF: OFF clamps the
-  // outputs to vss, which would hold dead high for good.
+  // WAKE, with the input reset closed. A core that only leaves vss there has
+  // missed its start-up aid and comes up on the CMFB's slow path, still
+  // moving when a WAKE has run: an input reset opened on it stores an offset
+  // that moves when the core settles, and a large imbalance can take the
+  // outputs to opposite rails. So once the outputs have left vss, a held
+  // count restarts from zero and runs two whole wakes: the first lets the
+  // core finish its start, with the reset closed and then open, and the
+  // second resets the inputs on the settled core; only the second raises
+  // ready. dead after the release restarts the count from zero too. A
+  // normal wake leaves vss before the stall code (at ss 0.9 V 0 C about the
+  // 11th edge after en, six before it), so ready still rises on edge
+  // N_R + N_S + 2. The detector never sets OFF: OFF clamps the outputs to
+  // vss, which would hold dead high for good.
   wire stall   = dead2_q & (cnt_q == CW'(N_R - 1));
+  wire resume  = held_q & ~dead2_q;
+  wire rerun   = again_q & (cnt_q == CW'(N_T - 1));
   wire restart = dead2_q & (cnt_q >= CW'(N_R)) & ~bad;
 
   logic [CW-1:0] cnt_d;
   always_comb begin
     cnt_d = cnt_q;
-    if (restart)                       cnt_d = '0;
+    if (restart || resume || rerun)      cnt_d = '0;
     else if (!stall && cnt_q < CW'(N_T)) cnt_d = cnt_q + 1'b1;
   end
 
@@ -89,6 +101,14 @@ module aegna_seq #(
     if (!clr_n) cnt_q <= '0;
     else        cnt_q <= cnt_d;
 
+  always_ff @(posedge clk or negedge clr_n)
+    if (!clr_n) held_q <= 1'b0;
+    else        held_q <= stall | (held_q & dead2_q);
+
+  always_ff @(posedge clk or negedge clr_n)
+    if (!clr_n) again_q <= 1'b0;
+    else        again_q <= resume | (again_q & ~rerun);
+
   // Output flops decode the next count, so each changes on the same edge as
   // the counter and never follows a counter glitch.
   always_ff @(posedge clk or negedge clr_n)
@@ -106,11 +126,12 @@ module aegna_seq #(
   // rst_n, and their clearing is what sets the OFF flop and rst_q; set again
   // only on a clock edge, they keep ready low until pd_b and rdy_q have
   // followed. ready rises only with rdy_q on a clock edge, the other inputs
-  // already high. At ss 0.9 V 0 C (make r9) an en low pulse of 40 or 50 ns
-  // only dips ready, 60 to 79 ns clear en1_q and hold ready low to the next
-  // edge, and from 80 ns the OFF flop sets and the wake restarts; in none of
-  // these is ready high while pd or rst_a is. dead1_q takes ready low a gate after
-  // dead rises, and dead2_q keeps it low until the restart has cleared rdy_q.
+  // already high. At ss 0.9 V 0 C (make r9, on the netlist of commit a1b6df4)
+  // an en low pulse of 40 or 50 ns only dips ready, 60 to 79 ns clear en1_q and
+  // hold ready low to the next edge, and from 80 ns the OFF flop sets and the
+  // wake restarts; in none of these is ready high while pd or rst_a is. dead1_q
+  // takes ready low a gate after dead rises, and dead2_q keeps it low until the
+  // restart has cleared rdy_q.
   assign pd      = off_q;
   assign pd_b    = ~off_q;
   assign rst_a   = off_q | rst_q;

@@ -43,16 +43,18 @@ module aegna_seq_en_tb;
 
   // From an en rise or rst_n release just done: pd low from edge pd_edge
   // (N_SYNC after en, 0 after rst_n in HOLD), rst_a low from edge
-  // N_SYNC + N_R, ready from edge N_ALL, checked 1 ns after
+  // N_SYNC + N_R, and also from edge open1 to edge close1 where a first
+  // wake runs before it, ready from edge N_ALL, checked 1 ns after
   // every edge. With stop_at > 0 the clock stops after that edge, at level
   // stop_lvl, for stop_ns, and the outputs must not move meanwhile.
   task automatic wake(input int pd_edge, input string what, input int stop_at = 0,
                       input realtime stop_ns = 0, input logic stop_lvl = 1'b1,
-                      input int rst_edge = N_SYNC + N_R, input int rdy_edge = N_ALL);
+                      input int rst_edge = N_SYNC + N_R, input int rdy_edge = N_ALL,
+                      input int open1 = 0, input int close1 = 0);
     for (int k = 1; k <= rdy_edge + 3; k++) begin
       @(posedge clk);
       #1;
-      expect_out(k < pd_edge, k < rst_edge, k >= rdy_edge,
+      expect_out(k < pd_edge, k < rst_edge && !(k >= open1 && k < close1), k >= rdy_edge,
                  $sformatf("%s, edge %0d", what, k));
       if (k == stop_at) begin
         logic [2:0] held;
@@ -88,16 +90,18 @@ module aegna_seq_en_tb;
 
   // The start-up detector high for hold_edges clock edges from the middle of a low
   // phase after edge from_edge of a wake after en rose. Held past the stall code, the
-  // count waits there and rst_a falls on the third edge after dead falls.
+  // count waits there, restarts from zero on the third edge after dead falls, and runs
+  // two whole wakes, rst_a low in the SETTLE of each, ready at the end of the second.
   task automatic dead_in_wake(input int from_edge, input int hold_edges, input string what);
-    int rst_edge;
+    int e;
     mid_low();
     en = 1'b0;
     #1000 en = 1'b1;
-    rst_edge = from_edge + hold_edges + 3;
-    if (rst_edge < N_SYNC + N_R) rst_edge = N_SYNC + N_R;
+    e = from_edge + hold_edges + 3;
     fork
-      wake(N_SYNC, what, 0, 0, 1'b1, rst_edge, rst_edge + N_S);
+      if (e <= N_SYNC + N_R) wake(N_SYNC, what);
+      else wake(N_SYNC, what, 0, 0, 1'b1, e + N_R + N_S + N_R, e + 2 * (N_R + N_S),
+                e + N_R, e + N_R + N_S);
       begin
         repeat (from_edge) @(posedge clk);
         #(HALF / 2) dead = 1'b1;
@@ -234,7 +238,8 @@ module aegna_seq_en_tb;
 
     // START-UP DETECTOR
     // Released before the stall code, dead changes nothing; held past it, the
-    // count waits; in SETTLE or READY it restarts the count from zero.
+    // count waits and then runs two whole wakes; in SETTLE or READY it restarts
+    // the count from zero.
     dead_in_wake(1, 10, "dead to edge 11 of a wake");
     dead_in_wake(1, 40, "dead to edge 41 of a wake");
     dead_in_wake(N_SYNC + N_R - 2, 1, "dead for one edge at the stall code");
@@ -256,6 +261,21 @@ module aegna_seq_en_tb;
       wake(0, k == 0 ? "dead pulse mid-SETTLE" : "dead pulse in READY", 0, 0, 1'b1,
            N_R + 1, N_R + N_S + 1);
     end
+    // dead held 30 edges in READY: the restart on the second edge, the count waits
+    // on the stall code, restarts on the third edge after dead falls, and runs two
+    // whole wakes.
+    mid_low();
+    dead = 1'b1;
+    @(posedge clk);
+    #1 expect_out(1'b0, 1'b0, 1'b0, "first edge of dead held in READY");
+    fork
+      wake(0, "dead held 30 edges in READY", 0, 0, 1'b1, 32 + N_R + N_S + N_R,
+           32 + 2 * (N_R + N_S), 32 + N_R, 32 + N_R + N_S);
+      begin
+        repeat (29) @(posedge clk);
+        #(HALF / 2) dead = 1'b0;
+      end
+    join
     // Unused counter codes: the next edge decodes OFF, then a full wake.
     for (int c = N_R + N_S + 1; c < 2 ** $bits(dut.cnt_q); c++) begin
       mid_low();

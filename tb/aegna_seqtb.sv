@@ -203,12 +203,15 @@ module aegna_seqtb;
     wake(0, $sformatf("%s, wake after it", what));
   endtask
 
-  // The slow channel from en rising: ready never high while dead, the reset held
-  // until the third edge after dead falls, ready N_S edges later, and the outputs
-  // at ready within V_SETTLED of their READY values.
+  // The slow channel from en rising: ready never high while dead, the count restarted
+  // on the third edge after dead falls and run through two whole wakes, the reset's
+  // last opening on outputs that have finished their start (common mode within
+  // V_SETTLED of READY), ready N_S edges later, and the outputs at ready within
+  // V_SETTLED of their READY values.
   task automatic slow_start();
     int k = 0, k_alive = -1, k_rst = -1, k_rdy = -1;
-    real dm_rdy, cm_rdy, dm = 0.0, cm = 0.0;
+    logic rst_prev = 1'b1;
+    real dm_rdy, cm_rdy, cm_rst, dm = 0.0, cm = 0.0;
     mid_low();
     en_slow = 1'b1;
     while (k_rdy < 0 && k < 200) begin
@@ -217,7 +220,11 @@ module aegna_seqtb;
       k++;
       if (ready_slow === 1'b1 && dead_slow === 1'b1) fail("slow start: ready high while dead");
       if (k_alive < 0 && dead_slow === 1'b0) k_alive = k;
-      if (k_rst < 0 && rst_a_slow === 1'b0) k_rst = k;
+      if (rst_a_slow === 1'b0 && rst_prev === 1'b1) begin
+        k_rst = k;
+        cm_rst = (outp_slow + outn_slow) / 2.0;
+      end
+      rst_prev = rst_a_slow;
       if (k_rdy < 0 && ready_slow === 1'b1) begin
         k_rdy = k;
         dm_rdy = outp_slow - outn_slow;
@@ -230,7 +237,7 @@ module aegna_seqtb;
     end
     if (k_alive < N_SYNC + N_R)
       fail($sformatf("slow start: outputs up on edge %0d, before the stall code", k_alive));
-    if (k_rst != k_alive + 2)
+    if (k_rst != k_alive + 2 + N_R + N_S + N_R)
       fail($sformatf("slow start: reset opened on edge %0d, outputs up on edge %0d", k_rst, k_alive));
     if (k_rdy != k_rst + N_S)
       fail($sformatf("slow start: ready on edge %0d, reset opened on edge %0d", k_rdy, k_rst));
@@ -243,6 +250,9 @@ module aegna_seqtb;
     if ((dm_rdy > dm ? dm_rdy - dm : dm - dm_rdy) > V_SETTLED ||
         (cm_rdy > cm ? cm_rdy - cm : cm - cm_rdy) > V_SETTLED)
       fail("slow start: outputs at ready off READY");
+    if ((cm_rst > cm ? cm_rst - cm : cm - cm_rst) > V_SETTLED)
+      fail($sformatf("slow start: reset opened with the common mode %0.1f mV off READY, still starting",
+                     (cm_rst - cm) * 1e3));
     if (ready_slow !== 1'b1) fail("slow start: left READY during the rest");
     $display("slow start: outputs up on edge %0d, reset opened on edge %0d, ready on edge %0d",
              k_alive, k_rst, k_rdy);
