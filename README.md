@@ -51,14 +51,18 @@ The sequencer counts clock edges, and two small analog blocks keep that count ho
 aegna_por, a supply-level power-on reset, holds the sequencer in OFF while vdd is low,
 so a power-on with en high wakes like an en rise once the supply is up. aegna_startup
 senses both outputs and holds the count before the reset opens while both still sit
-at vss, so ready never rises over a channel that has not started.
+at vss, so ready never rises over a channel that has not started; once they leave vss
+the sequencer runs two whole wakes, so the input reset last opens on a settled
+amplifier.
 
 ## Results
 
 The figures come from `make signoff` (`signoff run` on signoff/aegna.toml and
 signoff/aegna_core.toml, as CI runs them) on commit 97a2b03, 2026-12-26, where both the
 channel (aegna) and the drawn core alone (aegna_core) end SIGNOFF PASS and
-signoff/pending is empty. Only SIGNOFF PASS is signed off.
+signoff/pending is empty. Only SIGNOFF PASS is signed off. The two poweron_mismatch
+rows came later; their figures (Q) come from `signoff sim signoff/aegna.toml
+poweron_self` on the sources of commit 863b6cf, which also changed the sequencer.
 Corners: tt (1.0 V, 27 C), ss_cold (ss, 0.9 V, 0 C), ff_hot (ff, 1.1 V, 70 C).
 "extracted" means the core's extracted netlist from its Magic layout, with the bias,
 input networks, start-up detector, power-on reset and sequencer from their schematics
@@ -96,6 +100,8 @@ schematic.
 | thd, % (<= 1; project's own) | 0.047 | 0.168 | 0.160 | extracted | met |
 | poweron_settled, mV (<= 10; project's own; 1 ms ramp, en high, rst_n high / held low) | 0.10 / 0.01 | 3.61 / 3.61 | 0.24 / 0.25 | extracted | met |
 | por_release, V (<= 0.85; project's own; 10 ms ramp) | 0.623 | 0.777 | 0.480 | schematic | met |
+| poweron_mismatch_0v9, mV (<= 10, or the sample's own wake from en; project's own; ff 0.9 V 70 C, 1 ms ramp, 4 samples) | | | 6.85 (Q) | extracted | met |
+| poweron_mismatch_1v1, mV (the same; ff_hot, 2 ms ramp, 2 samples) | | | 4.01 (Q) | extracted | met |
 | core_a0, dB (>= 80; project's own, core alone) | 97.7 | 96.0 | 93.3 | extracted | met |
 
 The drawn core is clean in Magic's and KLayout's DRC and matches its schematic in LVS

@@ -55,10 +55,13 @@ sequencer back to OFF at 0.44 V at tt and 0.38 V at ff_hot, and not at all at ss
 
 A start-up detector watches both outputs. While both sit near vss (under 0.195 V at tt,
 0.246 V at ss_cold and 0.143 V at ff_hot, run D), the count holds on the last clock of
-WAKE with the input reset closed; if they fall there after the reset opens, ready drops
-at once and the count starts again from WAKE. A normal wake leaves vss before that
-last clock of WAKE (at ss_cold on about the 11th edge after en, six edges before it;
-tran, run F), so ready still rises on the 28th edge.
+WAKE with the input reset closed. Once they leave vss the count starts again and runs
+two whole wakes: in the first the amplifier finishes its start, and the second resets
+the inputs on the settled amplifier; only the second raises ready, on the 55th clock
+edge after the outputs leave vss. If they fall there after the reset opens, ready
+drops at once and the count starts again from WAKE. A normal wake leaves vss before
+that last clock of WAKE (at ss_cold on about the 11th edge after en, six edges before
+it; tran, run F), so ready still rises on the 28th edge.
 
 ready is defined once vdd is within its range (0.9 V and above). On a supply ramp
 slower than the wake (about 1 ms), ready can rise before the ramp ends; the outputs
@@ -86,7 +89,9 @@ sources of commit d1caba6, for the figures that F makes at tt alone (otaeq) and 
 blocks have not changed since. P is `signoff sim signoff/aegna.toml pdown --corner ss_cold,ff_hot` and D
 `signoff sim signoff/aegna.toml dead --corner tt,ss_cold,ff_hot`, both on the sources
 of commit a1b6df4; X is `signoff sim benches/crossings.toml por dead` at the five
-crossings on the same sources.
+crossings on the same sources. Q is `signoff sim signoff/aegna.toml poweron_self` on
+the sources of commit 863b6cf: 4 fixed-seed mismatch samples at ff 0.9 V 70 C and 2 at
+ff_hot.
 
 | figure (limit) | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|
@@ -104,6 +109,8 @@ crossings on the same sources.
 | the same with rst_n held low to 100 us after the ramp, mV (<= 10) | 0.01 | 3.61 | 0.25 | extracted | F, poweron |
 | power-on, 1 ms ramp with en high: ready from the start of the ramp, rst_n high, ms | 1.60 | 1.97 | 1.39 | extracted | F, poweron |
 | power-on reset release on a 10 ms ramp, V (<= 0.85) | 0.623 | 0.777 | 0.480 | schematic | F, por |
+| power-on with en high on mismatch samples, output error at ready, worst of 4 samples at ff 0.9 V 70 C on a 1 ms ramp, mV (<= 10, or the sample's own wake from en) | | | 8.02 (its wake 11.17) | extracted | Q, poweron_self |
+| the same, worst of 2 samples at ff_hot on a 2 ms ramp, mV | | | 4.01 | extracted | Q, poweron_self |
 | gain of a 5 mV 100 Hz tone, dB (39.5 to 40.5) | 39.996 | 39.970 | 40.029 | extracted | F, tran |
 | THD of that tone, % (<= 1) | 0.047 | 0.168 | 0.160 | extracted | F, tran |
 | recording differential phase margin, deg (>= 45) | 98.0 | 97.9 | 97.2 | extracted | F, stab |
@@ -152,10 +159,11 @@ channel's.
 The sequencer's self-checking testbench (tb/aegna_seqtb.sv) runs the RTL with the model
 through en pulses of 10 ns, 1 us and 10 us in READY and mid-wake, a stopped clock in
 each state, rst_n mid-wake, a power-on with the power-on reset, and a second channel
-whose outputs stay at vss for 1.5 ms, past the stall code; the reset test
+whose outputs stay at vss for 1.5 ms, past the stall code, whose input reset must open
+last on outputs within 10 mV of their READY common mode; the reset test
 (tb/aegna_seqreset.sv) starts the RTL and the synthesised netlist from unknown flops,
 with and without the power-on reset, and fails on any X or Z on an output. Both read
-0 failures (run F).
+0 failures (run F, and on the sources of commit 863b6cf with its two-wake restart).
 
 The sequencer goes through the stock OpenROAD flow for sky130_fd_sc_hd at 32.768 kHz
 (flow/), routed with no DRC or antenna violation. The kit has no Liberty near 1 V, so

@@ -586,6 +586,60 @@ zero under about 50 mV, and each electrode is 10 kOhm to 0 V.
     largest step (`--at tmax=0.05u`): ready at 1.053 ms against 1.05297 ms, 3.69 mV
     against 3.65 mV, the same clock edge.
 
+62. **ready over outputs at opposite rails after a power-on on mismatch samples.**
+    Symptom: the rows poweron_mismatch_0v9 and poweron_mismatch_1v1 (bench
+    poweron_self, `signoff sim signoff/aegna.toml poweron_self`) on the circuit of
+    commit 5418ad3: 6.42, 473.6, 907.5 and 596.7 mV at ff 0.9 V 70 C on a 1 ms ramp
+    (samples 1 to 4), 755.9 and 1090.1 mV at ff_hot on a 2 ms ramp, the outputs at
+    opposite rails on every failing sample. Cause: at 70 C on fast transistors the
+    power-on reset releases (0.48 V) under the supply at which the core starts (about
+    0.6 V, item 54), so the CMFB's one-shot is spent on a core that cannot start yet.
+    The outputs rest at vss and the start-up detector holds the count until the slow
+    path has started the core, about 1 ms after the supply is up. The count then went
+    on, and the input reset opened on the third clock edge after the detector
+    released, on a core still starting: the imbalance of its inputs held on Cf
+    reaches the outputs 1 + Cin/Cf times and took them to opposite rails. Without
+    mismatch both halves start alike and nothing shows; the power-on bench runs without mismatch, and the mismatch
+    runs wake from en, where the one-shot starts the core and the count never waits.
+63. **A whole WAKE after the release is not enough.** First cut: a held count restarts
+    from zero once the outputs leave vss, so the reset stays closed 16 more clocks.
+    Same rows: 6.39, 29.12, 8.10 (wake from en 11.44) and 11.71 mV at 0.9 V, 3.99 and
+    3.80 mV at 1.1 V; no rails, but two samples over 10 mV. On sample 2 the output
+    common mode, rising about 0.1 V/ms on the slow path with the reset closed, was still
+    107 mV under its READY value when the reset opened at 2.55 ms and reached it
+    0.25 ms later; the differential output moved 27 mV as it did and stayed there. The
+    offset that the reset stores moves when the core's operating point does.
+64. **Fix: two wakes after a held count.** Once the outputs leave vss a held count
+    restarts from zero and runs a whole WAKE and SETTLE, in which the core finishes its
+    start, then a second WAKE and SETTLE that resets the inputs on the settled core;
+    only the second raises ready, 55 clock edges after the detector releases. A normal
+    wake never holds the count and is unchanged. `signoff sim signoff/aegna.toml
+    poweron_self` on the sources of commit 863b6cf: 6.39, 4.74, 8.02 and 0.26 mV at
+    0.9 V, ready at 1.48, 3.59, 3.49 and 3.56 ms (sample 1 starts on the release and
+    never holds the count); 4.01 and 3.68 mV at 1.1 V, ready at 4.26 and 4.44 ms. Sample
+    3's own wake from en ends 11.17 mV from its READY point at ff 0.9 V 70 C, so the
+    row holds it to that (6.85 mV against 10); the wake row binds without mismatch at
+    the three corners and over mismatch at tt, so this is a recorded figure. The
+    sequencer's en-pulse runs (make r9) were not repeated on this netlist. The margin is thin:
+    on sample 2 at 0.9 V the common mode, which fell again when the second WAKE closed
+    the reset, was still 32 mV under READY 0.28 ms before the second opening and
+    2.3 mV under it 0.03 ms before. The cure at the root is the
+    architecture's start-up aid that acts without a pd edge, not built yet.
+65. **The READY point at ff 0.9 V 70 C.** ngspice solves no READY operating point of
+    the channel there (as item 42): a direct op falls back to the transient one, on
+    outputs at vss; a DC sweep of the supply down from 1.1 V in 10 mV steps needs gmin
+    stepping at nearly every point and loses it near 1.04 V; sweeps of the temperature
+    up from 27 C and of the reset's gate from closed to open need it as well, the
+    latter losing it once; more gmin steps or a finer gmin factor do not help, and the
+    front end alone fails too. In
+    the supply sweep the sequencer's flops hopped between states, and with pd_b and
+    rst_a_b held at 0.9 V under a 1.1 V supply the sweep started on a state with both
+    outputs at the supply (scratch decks, outside CI). Fix: the bench reaches the
+    READY point in time. Its sources wake the front end and hold it in READY for 60 s,
+    and the run fails unless the outputs stay within 0.1 mV of their end values over
+    the last 15 s. With a 20 s hold, sample 2's differential output still moved
+    0.12 mV over the last 5 s, and 0.10 mV more by 60 s.
+
 ## Crossings (make crossings)
 
 `make crossings` on the sources of commit d1caba6 (the extracted core in the channel),
