@@ -48,8 +48,10 @@ vcm, with its mid node's signal carried onto the gate by a capacitor. Srst is a
 T-switch whose middle node is held at vcm while open.
 
 The sequencer counts clock edges, and two small analog blocks keep that count honest.
-aegna_por, a supply-level power-on reset, holds the sequencer in OFF while vdd is low,
-so a power-on with en high wakes like an en rise once the supply is up. aegna_startup
+aegna_por, a supply-level power-on reset, holds the sequencer in OFF while vdd is low;
+a power-on with en high then wakes like an en rise when the amplifier starts on the
+reset's release, and later where it does not (fast transistors, hot, slower ramps; the
+datasheet's "Modes and timing"). aegna_startup
 senses both outputs and holds the count before the reset opens while both still sit
 at vss, so ready never rises over a channel that has not started; once they leave vss
 the sequencer runs two whole wakes, so the input reset last opens on a settled

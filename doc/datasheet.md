@@ -48,10 +48,17 @@ counts are parameters of the sequencer's RTL (N_R = 16, N_S = 10).
 At power-on a supply-level reset holds the sequencer in OFF, whatever en, rst_n and the
 flops' power-up states are, until vdd passes its release level (table below; 0.48 to
 0.78 V at the crossings, run X). With en high the wake then runs as after an en rise,
-so ready comes 28 clock edges after the release. The reset draws 0.08 nA at tt and up
-to 2 nA hot. It follows a falling supply slowly: on a 100 ms fall it takes the
-sequencer back to OFF at 0.44 V at tt and 0.38 V at ff_hot, and not at all at ss_cold
-(run F, por), so a brown-out is not a reset the system can rely on.
+and ready comes 28 clock edges after the release when the amplifier starts on it.
+Where the release comes below the supply at which the amplifier starts (fast
+transistors, hot, slower ramps), the CMFB's start-up aid is spent first, the start-up
+detector holds ready until the amplifier has started on its slow path, and ready comes
+on the 55th clock edge after the outputs leave vss (below). On a 1 ms ramp at ff 0.9 V
+70 C that was 3.49 to 3.59 ms from the ramp's start on three of four mismatch samples
+and 1.48 ms on the fourth, whose count never waited; on a 2 ms ramp at ff_hot, 4.26
+and 4.44 ms (run Q). A system should wait for ready, not for a fixed time. The reset
+draws 0.08 nA at tt and up to 2 nA hot. It follows a falling supply slowly: on a 100 ms
+fall it takes the sequencer back to OFF at 0.44 V at tt and 0.38 V at ff_hot, and not
+at all at ss_cold (run F, por), so a brown-out is not a reset the system can rely on.
 
 A start-up detector watches both outputs. While both sit near vss (under 0.195 V at tt,
 0.246 V at ss_cold and 0.143 V at ff_hot, run D), the count holds on the last clock of
