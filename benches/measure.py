@@ -390,6 +390,8 @@ WAKE_LIMIT_MV = 10.0
 # The READY points of poweron_self are reached in time; over the last quarter of that run
 # the outputs must stay this close to their end values.
 SETTLED_V = 1e-4
+# No resting state with pd low has an output this close to a rail (the plan's rule).
+RAIL_GAP_V = 0.1
 
 
 def bench_poweron_self():
@@ -402,6 +404,13 @@ def bench_poweron_self():
     if worst > SETTLED_V:
         raise MeasureError("a READY point was %.3f mV off its end value over the last quarter "
                            "of its run: not settled" % (worst * 1e3))
+    # A reference at rest near a rail (the channel's unstarted state at vss) would put the
+    # power-on and the wake equally far off, and the row would pass on the wake's allowance.
+    lo = np.minimum(ref_cm + ref_dm / 2, ref_cm - ref_dm / 2)
+    hi = np.maximum(ref_cm + ref_dm / 2, ref_cm - ref_dm / 2)
+    if np.any(lo < RAIL_GAP_V) or np.any(hi > ref_v - RAIL_GAP_V):
+        raise MeasureError("a READY point has an output within %.0f mV of a rail: the "
+                           "reference has not started" % (RAIL_GAP_V * 1e3))
     t, (vdd, en, ready, outp, outn) = read_real("wake_wave.txt", 5)
     if np.any(np.abs(vdd - s["vdd"]) > 1e-3):
         raise MeasureError("wake_wave.txt: the supply is not at the corner's level")

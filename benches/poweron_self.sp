@@ -5,11 +5,13 @@
 * so one channel runs every transient, and a run keeps its sample across alterparam and
 * reset:
 *  READY   the links open and bench sources drive the front end through a wake of their
-*          own (OFF to 20 us, input reset closed to 600 us) and hold it in READY for
-*          trelax; its outputs at the end are the READY point. ngspice solves no operating
+*          own (OFF to 20 us, which fires the start-up one-shot; input reset closed to
+*          600 us, about the sequencer's 2 + 16 clocks) and hold it in READY for trelax;
+*          its outputs at the end are the READY point. ngspice solves no operating
 *          point in READY at ff 0.9 V 70 C (design notes), so the point is reached in time:
 *          its slowest nodes settle within tens of seconds, and the run fails
-*          unless the outputs stay within 0.1 mV of their end values over its last quarter.
+*          unless the outputs stay within 0.1 mV of their end values over its last quarter
+*          (and, in measure.py, more than 100 mV from either rail).
 *          Repeated refs times, 50 mV lower each time, for a ramp on which ready can rise
 *          before the supply has ended it. The sequencer's clock is stopped (nclk = 1).
 *  wake    (wake = 1) the supply is up, en rises at 100 us: the wake from en
@@ -27,7 +29,8 @@
 .include $ROOT/netlist/aegna_afe.spice
 .include $ROOT/benches/edges.inc
 .option gmin=1e-15 abstol=1e-15
-* nclk: clock periods, 0 endless
+* nclk: clock periods, 0 endless. trelax 60 s: after 20 s one sample still moved 0.12 mV
+* over the last 5 s (design notes); the largest step is trelax / 200.
 .param tramp=1m tstop=3.5m tmax=0.5u refs=0 wake=1 twake=1.5m trelax=60 nclk=1
 .csparam tramp_s={tramp}
 .csparam tstop_s={tstop}

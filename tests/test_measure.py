@@ -510,6 +510,25 @@ class PowerOnSelf(unittest.TestCase):
         self.assertIn("err_mv", fig)
         self.assertNotIn("err_less_wake_mv", fig)
 
+    def test_reference_at_a_rail_fails(self):
+        # the unstarted state: both outputs at vss in the READY points, and the power-on
+        # and the wake 500 mV off alike, which the wake's allowance would otherwise pass
+        poweron_self_case(self.d, rises=((1.5e-3, 0, 0.5),), wake_err=(0, -0.5))
+        with open(os.path.join(self.d, "poweron_ref.txt")) as f:
+            rows = [ln.split() for ln in f if ln.strip()]
+        with open(os.path.join(self.d, "poweron_ref.txt"), "w") as f:
+            for r in rows:
+                f.write("%s 1e-3 0.02\n" % r[0])
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+        # one output within 100 mV of the supply
+        poweron_self_case(self.d)
+        with open(os.path.join(self.d, "poweron_ref.txt")) as f:
+            rows = [ln.split() for ln in f if ln.strip()]
+        with open(os.path.join(self.d, "poweron_ref.txt"), "w") as f:
+            for r in rows:
+                f.write("%s 0.5 %g\n" % (r[0], float(r[0]) - 0.3))
+        self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)
+
     def test_unsettled_or_garbled_fails(self):
         poweron_self_case(self.d, drift=0.2e-3)                  # READY point still moving
         self.assertEqual(run_bench(self.d, "poweron_self")[0], 1)

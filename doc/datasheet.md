@@ -64,11 +64,11 @@ A start-up detector watches both outputs. While both sit near vss (under 0.195 V
 0.246 V at ss_cold and 0.143 V at ff_hot, run D), the count holds on the last clock of
 WAKE with the input reset closed. Once they leave vss the count starts again and runs
 two whole wakes: in the first the amplifier finishes its start, and the second resets
-the inputs on the settled amplifier; only the second raises ready, on the 55th clock
-edge after the outputs leave vss. If they fall there after the reset opens, ready
-drops at once and the count starts again from WAKE. A normal wake leaves vss before
-that last clock of WAKE (at ss_cold on about the 11th edge after en, six edges before
-it; tran, run F), so ready still rises on the 28th edge.
+the inputs on the settled amplifier; only the second raises ready. If they fall there
+after the reset opens, ready drops at once and the count starts again from WAKE. A
+normal wake leaves vss before that last clock of WAKE (at ss_cold on about the 11th
+edge after en, six edges before it; tran, run F), so ready still rises on the 28th
+edge.
 
 ready is defined once vdd is within its range (0.9 V and above). On a supply ramp
 slower than the wake (about 1 ms), ready can rise before the ramp ends; the outputs

@@ -637,7 +637,9 @@ zero under about 50 mV, and each electrode is 10 kOhm to 0 V.
     outputs at the supply (scratch decks, outside CI). Fix: the bench reaches the
     READY point in time. Its sources wake the front end and hold it in READY for 60 s,
     and the run fails unless the outputs stay within 0.1 mV of their end values over
-    the last 15 s. With a 20 s hold, sample 2's differential output still moved
+    the last 15 s, and unless both outputs of the READY point are more than 100 mV from
+    a rail: a reference resting at vss would put the power-on and the wake from en
+    equally far off, and the row would pass on the wake's allowance. With a 20 s hold, sample 2's differential output still moved
     0.12 mV over the last 5 s, and 0.10 mV more by 60 s.
 
 ## Crossings (make crossings)
